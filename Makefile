@@ -1,0 +1,62 @@
+CELLS := ilka_dor8_ck_1 ilka_dor8_dk_1
+PYTHON ?= python3
+VENV := .venv
+HDL_VENV := .venv-hdl21
+TIMED = /usr/bin/time -f "time %e s: $@"
+
+MAG := $(CELLS:%=build/mag/%.mag)
+GDS := $(CELLS:%=build/extracted/%.gds)
+
+.PHONY: all views update test pytest abutment signoff clean
+.DELETE_ON_ERROR:
+
+all: views
+
+views: build/spice/ilka.spice $(MAG) build/lef/ilka.lef
+
+# environments
+$(VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+$(HDL_VENV)/ready: pyproject.toml
+	$(PYTHON) -m venv $(HDL_VENV)
+	$(HDL_VENV)/bin/pip install --quiet --disable-pip-version-check -e ".[hdl,test]"
+	touch $@
+
+# schematic
+build/spice/ilka.spice: ilka/library.py ilka/netlist.py $(HDL_VENV)/ready
+	@mkdir -p $(@D)
+	$(TIMED) $(HDL_VENV)/bin/python -m ilka.netlist $@ $(CELLS)
+
+# layout
+build/mag/%.mag: cells/%.stick ilka/sticks.py ilka/rules.py ilka/magic.py $(VENV)/ready
+	$(TIMED) $(VENV)/bin/python -m ilka.magic $< --to build/mag
+
+# abstract
+build/lef/ilka.lef: $(MAG) ilka/lef.py ilka/lef.tcl
+	$(TIMED) $(VENV)/bin/python -m ilka.lef $(CELLS) --mag build/mag --to $@
+
+# copy rebuilt views over the committed ones
+update: views
+	cp build/spice/ilka.spice spice/ilka.spice
+	cp build/lef/ilka.lef lef/ilka.lef
+
+$(GDS): $(MAG) build/spice/ilka.spice
+	$(TIMED) signoff extract signoff/ilka.toml $(CELLS)
+
+abutment: $(GDS)
+	$(TIMED) $(VENV)/bin/python -m ilka.abutment $(GDS) --to build/abutment
+
+pytest: $(VENV)/ready $(HDL_VENV)/ready
+	$(TIMED) $(VENV)/bin/python -m pytest -q tests --ignore=tests/test_library.py
+	$(TIMED) $(HDL_VENV)/bin/python -m pytest -q tests/test_library.py
+
+signoff: views
+	$(TIMED) signoff run signoff/ilka.toml
+
+test: views pytest abutment signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. Each finding was shown with a failing case, worked from hand calculation or short ngspice runs of hand-written schematics without extracted parasitics, and each was fixed in the plan. The table gives the test or run that covers each finding. Where that part is not built yet, the issue that builds it is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 32 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - R1
+     - Characterisation planned at 2 core-minutes for each of 10 cells at 4 corners needs 40 minutes on 2 cores, and with 30 minutes of sign-off and 10 of place and route CI reached 80 minutes before installation. One ngspice start for each cell, corner and arc (1,112 runs) at about 8 s of model loading each takes more than 70 minutes on 2 cores.
+     - high
+     - One ngspice process for each cell and corner sweeps every table and bisection with ``alterparam`` and ``reset``. The budget is kept in core-minutes against the 120 that 2 cores give in 60 minutes, and is measured by ``make`` rather than gated in seconds.
+     - Not built yet. Characterisation comes with issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells", after which a CI run on two cores is timed.
+   * - R2
+     - At ff_100C_1v95 with all inputs at 0.585 V for 10 us, X of ilka_dor8_dk_1 peaked at 0.45 mV with 0.84 um keepers and at 0.57 mV with one keeper at half width, against a limit of 195 mV. The half-width fault could never fail that row.
+     - high
+     - A hold-level row was added (the DC input level at which X reaches 0.1 VDD within 10 us must be at least 0.35 VDD) beside the hold at rest with inputs at 0 V. Keepers are the weakest that meet it, with no more than 5% to spare. A bound for each cell between the design's value and the fault's was not taken, because it would derive the limit from the design.
+     - Not built yet. The fault with one keeper at half width against the hold-level row comes with issue "Specification benches and the planted faults on the central cells".
+   * - R3
+     - With kg pulled up by a PMOS gated by X and pulled down by an NMOS gated by clkd, both conduct in CHIL. ilka_dor8_hs_1 drew 54 uA in CHIL and 55 uA in CHIH at tt_025C_1v80, and 85 uA at ff_100C_1v95, against 50 nA.
+     - high
+     - The hs control follows its publication, with a PMOS gated by clkd pulling kg high and an NMOS gated by clkd connecting kg to X. It is simulated in CHIL and CHIH on the schematic before it is drawn. If the published circuit still exceeds the limit in CHIH, the current is listed against the cell and the circuit is kept, because it is the reference.
+     - Not built yet. ilka_dor8_hs_1 stands on the pending list, and the leakage bench comes with issue "Specification benches and the planted faults on the central cells".
+   * - R4
+     - With the sky130hd follow-pins on ilkadbl rows, OpenROAD drew VDD rails at 5.44, 16.32 and 27.2 um above the core edge, where the kit rows need VGND. The routed block fails LVS.
+     - high
+     - The shuttle power grid is built from the unithd rows only. The ilkadbl rows are removed before pdngen and created again before placement.
+     - Not built yet. The routed check of ``signoff run`` comes with issue "The shuttle macro: a routed block with every drawn cell".
+   * - R5
+     - In a schematic of ilka_dao21_dk_1 at ss_100C_1v60 the keeper margin was +32 ps through B1 and -8 ps through A1 with A2, and the evaluate delay 182 ps against 235 ps. Measuring B1 alone hides the failure.
+     - high
+     - The delay and margin rows run each single discharge path (each OR input, B1, and A1 with A2) and report the greatest delay and the least margin.
+     - Not built yet. The cell comes with issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells". The margin bench at all four corners and the tests of the worst-path selection, with unequal values in both orders, come with issue "Specification benches and the planted faults on the central cells".
+   * - R6
+     - With all three delay inverters bypassed, clkbd equals CLK and the outer keeper stays off through evaluation. The margin run then finds no clkbd crossing and is voided, or reports nearly the whole high phase as margin.
+     - medium
+     - The fault feeds the outer keeper from clkb, which keeps the inversion and removes the delay (about -33 ps at ss in the schematic). The margin is measured only inside evaluation, and a clkbd that does not fall there prints a failing number.
+     - Not built yet. The two bypass faults (against lvs and the keeper margin row) come with issue "Specification benches and the planted faults on the central cells".
+   * - R7
+     - Inputs were checked only against the rising CLK edge. A 16-stage chain at 250 ps a stage passes STA with a 5 ns clock, although CLK falls at 2.5 ns and precharges stages 11 to 16 before they evaluate.
+     - medium
+     - An evaluation-window check (``setup_falling``) on each input is found by bisection, and the shuttle clock period must meet it at ss_100C_1v60.
+     - Not built yet. The check in Liberty comes with issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells", and the shuttle constraints with issue "The shuttle macro: a routed block with every drawn cell".
+   * - R8
+     - In three ilka_dor8_dk_1 stages at tt_025C_1v80, clkbd turned the outer keeper on at 69 ps and the dyn of stage 2 crossed at 172 ps, a margin of -103 ps. A late-input chain then measures the same keeper-on arc as the ck chain. With inputs set up before CLK the margin was 24 ps at ss_100C_1v60 and 2.7 ps at ff_100C_1v95.
+     - medium
+     - Clock-edge chains are added beside the late-input chains, and the delay chain is sized at every corner. The clocking of these chains was corrected in the second review (C1).
+     - Not built yet. The margin row at all four corners comes with issue "Specification benches and the planted faults on the central cells", and the chains with issue "The shuttle macro: a routed block with every drawn cell".
+   * - R9
+     - In CHIH at ff_100C_1v95 the off precharge pfet_01v8 leaks 60 nA at 0.84/0.15 um (3.9 nA at 0.84/0.18 um), and ilka_dor8_dk_1 drew 73 nA against 50 nA.
+     - medium
+     - The precharge device is drawn at 0.18 um or longer, or in narrow fingers.
+     - For ilka_dor8_ck_1 and ilka_dor8_dk_1, the precharge length of 0.18 um in the cell table and its test in ``tests/test_library.py``. The leakage row itself is not built yet and comes with issue "Specification benches and the planted faults on the central cells".
+
+Second review
+-------------
+
+A second review of the plan found the four cases below. The rule for each is now written into the plan for the part it concerns, and none of these parts is built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 30 20
+
+   * - Id
+     - Failing case
+     - Rule
+     - Covered by
+   * - C1
+     - In the clock-edge chains each stage is clocked at its own tap time t_k, so the XOR pulse is (t_16 - t_1) + (d_16 - d_1). After the reference line is subtracted only d_16 - d_1 remains, which is about zero for every keeper style.
+     - Each stage is clocked from the X of the previous stage with its A0 already high, so that the CLK-to-X delays add up between launch and arrival. The chain is simulated with one style slowed, and the pulse must grow.
+     - Not built yet, issue "The shuttle macro: a routed block with every drawn cell".
+   * - C2
+     - Every input of the addressable array is tied low, so a cell that never evaluates reads as a perfect hold. A wrong decoder polarity, a gated clock that never rises or a wrong mux select also reads 0 for 10 us.
+     - A0 of the array cells is driven from a test pin, low for the hold measurement and high to check that each selected X rises.
+     - Not built yet, issue "The shuttle macro: a routed block with every drawn cell".
+   * - C3
+     - No timing check covers a CLK low phase too short to precharge. At ss_100C_1v60 precharge can take 300 ps. With 150 ps low, dyn is not restored, the keeper is off because X is high, and X stays at 1 through evaluation.
+     - ``min_pulse_width_low`` on CLK is characterised at every corner, with dyn fully precharged and clkbd (or clkd) back at its precharge level, and written to Liberty.
+     - Not built yet, issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells".
+   * - C4
+     - Characterisation needs about 64 core-minutes, not 47. An 8-input OR needs 25 evaluate, 25 precharge and 200 late-input runs and 576 constraint runs (8 inputs, 3 checks, 4 points, 6 steps), which is 826 runs at 0.1 s plus 8 s of loading, about 91 s. A 16-input OR takes 168 s and an AO21 42 s. Six, two and two such cells at four corners take about 3,860 s, and the total reaches 137 core-minutes against 120.
+     - Full tables are characterised for one input of each equivalent group. They are shared with the other inputs only where a spot check of each agrees within tolerance. The budget is kept in elapsed time, with spare.
+     - Not built yet, issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells" (the Liberty model and the budgets).

@@ -1,0 +1,1 @@
+"""ILKA domino standard cells for SKY130."""

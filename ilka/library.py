@@ -1,0 +1,167 @@
+from dataclasses import dataclass
+
+NFET = "nfet_01v8"
+PFET = "pfet_01v8"
+PFET_HVT = "pfet_01v8_hvt"
+
+SUPPLIES = ("VGND", "VNB", "VPB", "VPWR")
+KEEPERS = ("ck", "dk", "hs")
+RELEASES = ("central", "first")
+WIDE_SUFFIX = {1.0: "", 1.5: "w", 2.0: "ww"}
+
+
+@dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+    width: float
+    length: float
+
+    @property
+    def terminals(self) -> tuple[str, str, str, str]:
+        return (self.drain, self.gate, self.source, self.bulk)
+
+
+@dataclass(frozen=True)
+class Cell:
+    name: str
+    function: str
+    inputs: tuple[str, ...]
+    keeper: str
+    release: str
+    devices: tuple[Device, ...]
+    drive: int = 1
+    keeper_scale: float = 1.0
+
+    @property
+    def ports(self) -> tuple[str, ...]:
+        return (*self.inputs, "CLK", *SUPPLIES, "X")
+
+    @property
+    def nets(self) -> tuple[str, ...]:
+        internal = []
+        for device in self.devices:
+            for net in device.terminals:
+                if net not in self.ports and net not in internal:
+                    internal.append(net)
+        return tuple(internal)
+
+    def device(self, name: str) -> Device:
+        for device in self.devices:
+            if device.name == name:
+                return device
+        raise KeyError(f"{self.name} has no device {name}")
+
+
+def _nfet(name, drain, gate, source, width=0.65, length=0.15):
+    return Device(name, NFET, drain, gate, source, "VNB", width, length)
+
+
+def _pfet(name, drain, gate, source, width, length=0.15, model=PFET_HVT):
+    return Device(name, model, drain, gate, source, "VPB", width, length)
+
+
+def _inverter(stage, source, sink):
+    # the first stage's pfet shares diffusion with the 0.84 um precharge device, and a step
+    # in width between two gates one contact apart breaks poly.7, so it is drawn as wide
+    return (
+        _nfet(f"MD{stage}N", sink, source, "VGND", 0.42),
+        _pfet(f"MD{stage}P", sink, source, "VPWR", 0.84 if stage == 1 else 0.42),
+    )
+
+
+def _scaled(width, scale):
+    return round(width * scale, 3)
+
+
+def _footer_and_precharge():
+    return (
+        _nfet("MF0", "foot", "CLK", "VGND"),
+        _nfet("MF1", "foot", "CLK", "VGND"),
+        # long channel keeps the CHIH off-state leakage at ff_100C_1v95 under 50 nA
+        _pfet("MP", "dyn", "CLK", "VPWR", 0.84, length=0.18, model=PFET),
+    )
+
+
+def _keeper(style, scale):
+    if style == "ck":
+        return (_pfet("MK", "dyn", "X", "VPWR", _scaled(0.42, scale)),)
+
+    # MK1 stays off until clkbd falls, three inverter delays into evaluation
+    if style == "dk":
+        width = _scaled(0.84, scale)
+        return (
+            _pfet("MK1", "kmid", "clkbd", "VPWR", width),
+            _pfet("MK2", "dyn", "X", "kmid", width),
+            *_inverter(1, "CLK", "clkb"),
+            *_inverter(2, "clkb", "clkm"),
+            *_inverter(3, "clkm", "clkbd"),
+        )
+
+    # kg is held high until clkd rises, then follows X through MKN
+    if style == "hs":
+        return (
+            _pfet("MK", "dyn", "kg", "VPWR", _scaled(0.42, scale)),
+            _pfet("MKP", "kg", "clkd", "VPWR", 0.42),
+            _nfet("MKN", "kg", "clkd", "X", 0.42),
+            *_inverter(1, "CLK", "clkb"),
+            *_inverter(2, "clkb", "clkd"),
+        )
+
+    raise ValueError(f"unknown keeper style {style!r}, expected one of {KEEPERS}")
+
+
+def _output(drive):
+    return (
+        _pfet("MXP", "X", "dyn", "VPWR", _scaled(0.84, drive)),
+        _nfet("MXN", "X", "dyn", "VGND", _scaled(0.42, drive)),
+    )
+
+
+def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale):
+    if release not in RELEASES:
+        raise ValueError(f"unknown release {release!r}, expected one of {RELEASES}")
+    devices = (*pulldown, *_footer_and_precharge(), *_keeper(keeper, keeper_scale), *_output(drive))
+    return Cell(name, function, inputs, keeper, release, devices, drive, keeper_scale)
+
+
+def dynamic_or(count, keeper, release, drive=1, keeper_scale=1.0):
+    inputs = tuple(f"A{index}" for index in range(count))
+    pulldown = tuple(_nfet(f"MA{index}", "dyn", pin, "foot") for index, pin in enumerate(inputs))
+    name = f"ilka_dor{count}_{keeper}{WIDE_SUFFIX[keeper_scale]}_{drive}"
+    function = "(" + "|".join(inputs) + ")&CLK"
+    return _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale)
+
+
+def dynamic_ao21(keeper, release, drive=1):
+    inputs = ("A1", "A2", "B1")
+    pulldown = (
+        _nfet("MA1", "dyn", "A1", "ser"),
+        _nfet("MA2", "ser", "A2", "foot"),
+        _nfet("MB1", "dyn", "B1", "foot"),
+    )
+    name = f"ilka_dao21_{keeper}_{drive}"
+    return _cell(name, "((A1&A2)|B1)&CLK", inputs, pulldown, keeper, release, drive, 1.0)
+
+
+CELLS = {
+    cell.name: cell
+    for cell in (
+        dynamic_or(8, "ck", "central"),
+        dynamic_or(8, "dk", "central"),
+        dynamic_ao21("dk", "central"),
+        dynamic_or(8, "hs", "first"),
+        dynamic_or(16, "ck", "first"),
+        dynamic_or(16, "dk", "first"),
+        dynamic_or(8, "dk", "first", drive=2),
+        dynamic_ao21("ck", "first"),
+        dynamic_or(8, "dk", "first", keeper_scale=1.5),
+        dynamic_or(8, "dk", "first", keeper_scale=2.0),
+    )
+}
+
+DRAWN = ("ilka_dor8_ck_1", "ilka_dor8_dk_1")

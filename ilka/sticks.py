@@ -1,0 +1,221 @@
+import dataclasses
+import re
+from pathlib import Path
+
+HEIGHT = 5440
+SITE = 460
+COLUMN = 230
+
+# y of each named level in the lower half, in nm; the upper half is the mirror about 2720
+LEVELS = {
+    "rail": 0, "nb": 360, "nt": 740, "ch": 1160, "cu": 1580, "pl": 1975, "ph": 2320, "mid": 2720,
+    "t1": 495, "t2": 865, "t3": 1235, "t4": 1605, "t5": 1975,
+}
+MODELS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}
+KNOWN_MODELS = {"nfet_01v8", "pfet_01v8", "pfet_01v8_hvt"}
+NET = re.compile(r"[A-Za-z][A-Za-z0-9_]*$")
+
+
+class StickError(Exception):
+    def __init__(self, path, line, text):
+        super().__init__(f"{path}:{line}: {text}")
+
+
+@dataclasses.dataclass(frozen=True)
+class Point:
+    half: str
+    y: int
+    column: int
+    level: str
+
+    @property
+    def x(self):
+        return self.column * COLUMN
+
+
+@dataclasses.dataclass
+class Gate:
+    column: int
+    net: str
+    model: str
+    width: float
+    length: float
+
+
+@dataclasses.dataclass
+class Contact:
+    column: int
+    net: str
+    rows: tuple  # level names of the licons; empty where the diffusion passes uncontacted
+
+
+@dataclasses.dataclass
+class Band:
+    half: str
+    kind: str
+    line: int
+    gates: list
+    contacts: list
+
+
+@dataclasses.dataclass
+class Wire:
+    layer: str
+    net: str
+    points: list
+    line: int
+
+
+@dataclasses.dataclass
+class Mark:
+    kind: str  # pad, via, pin or label
+    net: str
+    point: Point
+    line: int
+
+
+@dataclasses.dataclass
+class Stick:
+    path: str
+    cell: str = ""
+    sites: int = 0
+    bands: list = dataclasses.field(default_factory=list)
+    wires: list = dataclasses.field(default_factory=list)
+    marks: list = dataclasses.field(default_factory=list)
+
+    @property
+    def width(self):
+        return self.sites * SITE
+
+    def nets(self):
+        found = {gate.net for band in self.bands for gate in band.gates}
+        found |= {contact.net for band in self.bands for contact in band.contacts}
+        return found | {wire.net for wire in self.wires} | {mark.net for mark in self.marks}
+
+
+def level_y(half, level):
+    y = LEVELS[level] if level in LEVELS else int(level)
+    return y if half == "L" else HEIGHT - y
+
+
+def parse_point(text, fail):
+    match = re.fullmatch(r"([LU])\.([a-z0-9]+):(\d+)", text)
+    if not match:
+        fail(f"'{text}' is no point (HALF.LEVEL:COLUMN, for example L.nb:4)")
+    half, level, column = match.groups()
+    if level not in LEVELS and not level.isdigit():
+        fail(f"unknown level '{level}' in '{text}'; the levels are {', '.join(LEVELS)} or a height in nm")
+    return Point(half, level_y(half, level), int(column), level)
+
+
+def parse_net(text, fail):
+    if not NET.match(text):
+        fail(f"'{text}' is no net name")
+    return text
+
+
+def parse_gate(token, column, kind, model, width, length, fail):
+    net, _, options = token.partition(":")
+    parse_net(net, fail)
+    for option in filter(None, options.split(",")):
+        key, _, value = option.partition("=")
+        try:
+            if key == "w":
+                width = float(value)
+            elif key == "l":
+                length = float(value)
+            elif key == "m" and value in KNOWN_MODELS:
+                model = value
+            else:
+                fail(f"unknown gate option '{option}' on {net}")
+        except ValueError:
+            fail(f"'{option}' on {net} is no number")
+    if model.startswith("nfet") != (kind == "n"):
+        fail(f"{model} on {net} does not belong in a {kind} band")
+    return Gate(column, net, model, width, length)
+
+
+def parse_contact(token, column, kind, fail):
+    if token.startswith("~"):
+        return Contact(column, parse_net(token[1:], fail), ())
+    net, _, rows = token.partition("@")
+    parse_net(net, fail)
+    rows = tuple(rows.split("+")) if rows else (("nb",) if kind == "n" else ("ph",))
+    allowed = ("nb", "nt") if kind == "n" else ("pl", "ph")
+    for row in rows:
+        if row not in allowed:
+            fail(f"contact row '{row}' of {net} is not one of {', '.join(allowed)}")
+    return Contact(column, net, rows)
+
+
+def parse_band(words, number, fail):
+    # band HALF KIND MODEL WIDTH LENGTH at COLUMN : TOKENS
+    head, colon, tail = " ".join(words).partition(":")
+    head = head.split()
+    if not colon or len(head) != 8 or head[6] != "at":
+        fail("a band reads: band HALF KIND MODEL WIDTH LENGTH at COLUMN : TOKENS")
+    _, half, kind, model, width, length, _, start = head
+    if half not in ("L", "U") or kind not in ("n", "p"):
+        fail(f"band half must be L or U and kind n or p, not {half} {kind}")
+    if model not in KNOWN_MODELS:
+        fail(f"unknown device model '{model}'")
+    try:
+        width, length, start = float(width), float(length), int(start)
+    except ValueError:
+        fail("band width and length must be numbers and the start column an integer")
+    if start % 2:
+        fail(f"a band starts on a contact column (even), not {start}")
+    band = Band(half, kind, number, [], [])
+    tokens = tail.split()
+    if not tokens:
+        fail("a band has no columns")
+    for offset, token in enumerate(tokens):
+        column = start + offset
+        if token == ".":
+            continue
+        if column % 2:
+            band.gates.append(parse_gate(token, column, kind, model, width, length, fail))
+        else:
+            band.contacts.append(parse_contact(token, column, kind, fail))
+    occupied = {item.column for item in band.gates + band.contacts}
+    for gate in band.gates:
+        if not {gate.column - 1, gate.column + 1} <= occupied:
+            fail(f"the gate {gate.net} at column {gate.column} has no diffusion on both sides")
+    return band
+
+
+def parse(path):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise StickError(path, 0, f"cannot read the stick file ({error.strerror})") from None
+    stick = Stick(str(path))
+    for number, raw in enumerate(text.splitlines(), 1):
+        words = raw.split("#", 1)[0].split()
+        if not words:
+            continue
+
+        def fail(message, number=number):
+            raise StickError(path, number, message)
+
+        keyword = words[0]
+        if keyword == "cell" and len(words) == 2:
+            stick.cell = words[1]
+        elif keyword == "sites" and len(words) == 2 and words[1].isdigit():
+            stick.sites = int(words[1])
+        elif keyword == "band":
+            stick.bands.append(parse_band(words, number, fail))
+        elif keyword in ("li", "m1", "poly") and len(words) >= 4:
+            points = [parse_point(word, fail) for word in words[2:]]
+            for one, two in zip(points, points[1:]):
+                if one.y != two.y and one.x != two.x:
+                    fail(f"the {keyword} wire of {words[1]} bends between {one.level}:{one.column} and {two.level}:{two.column}")
+            stick.wires.append(Wire(keyword, parse_net(words[1], fail), points, number))
+        elif keyword in ("pad", "via", "pin", "label") and len(words) == 3:
+            stick.marks.append(Mark(keyword, parse_net(words[1], fail), parse_point(words[2], fail), number))
+        else:
+            fail(f"cannot read '{raw.strip()}'")
+    if not stick.cell or not stick.sites:
+        raise StickError(path, 0, "the file names no cell or no number of sites")
+    return stick

@@ -1,0 +1,79 @@
+from pathlib import Path
+
+import pytest
+
+from ilka import magic, rules, sticks
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def draw(name):
+    return magic.draw(sticks.parse(CASES / f"{name}.stick"))
+
+
+def sections(text):
+    found, current = {}, None
+    for line in text.splitlines():
+        if line.startswith("<< "):
+            current = found.setdefault(line, [])
+        elif current is not None:
+            current.append(line)
+    return found
+
+
+# refused input
+@pytest.mark.parametrize("name, line, error, message", [
+    ("garbled", 5, sticks.StickError, "cannot read 'wire X from nb to nt'"),
+    ("bad_net", 5, sticks.StickError, "'9bad' is no net name"),
+    ("gate_one_side", 4, sticks.StickError, "the gate A at column 3 has no diffusion on both sides"),
+    ("contact_no_gate", 4, magic.LayoutError, "the contact Y at column 6 has no gate beside it"),
+    ("unknown_level", 5, sticks.StickError, "unknown level 'top' in 'L.top:4'"),
+    ("absent", 0, sticks.StickError, "cannot read the stick file"),
+])
+def test_refused(name, line, error, message):
+    path = CASES / f"{name}.stick"
+    with pytest.raises(error) as caught:
+        draw(name)
+    assert str(caught.value).startswith(f"{path}:{line}: {message}")
+
+
+# rule limits
+def test_gate_length():
+    with pytest.raises(magic.LayoutError, match=r"gate_length_short\.stick:4: .*poly\.1a"):
+        draw("gate_length_short")
+    assert draw("one_nfet").devices == [("nfet_01v8", 0.42, 0.15, "A", "L", 3)]
+
+
+def test_li_spacing():
+    with pytest.raises(magic.LayoutError, match=r"li_space_short\.stick:\d+: li of P and Q are 0\.16 um apart .*li\.3"):
+        draw("li_space_short")
+    draw("li_space_limit")
+
+
+# layout of one nfet, in 5 nm units
+def test_one_nfet_rectangles():
+    found = sections(magic.mag_text(draw("one_nfet")))
+    assert found["<< scnmos >>"] == ["rect 123 47 153 131"]
+    assert found["<< ndiffc >>"] == ["rect 75 55 109 89", "rect 167 55 201 89"]
+    assert "string FIXED_BBOX 0 0 276 1088" in found["<< properties >>"]
+
+
+def test_missing_kit(tmp_path, capsys):
+    with pytest.raises(rules.KitError):
+        rules.table("nokit")
+    stick = str(CASES / "one_nfet.stick")
+    assert magic.main([stick, "--to", str(tmp_path), "--kit", "nokit"]) != 0
+    assert "nokit" in capsys.readouterr().err
+    assert not list(tmp_path.iterdir())
+
+
+def test_port_order(tmp_path):
+    text = magic.write(ROOT / "cells" / "ilka_dor8_ck_1.stick", tmp_path).read_text()
+    lines = text.splitlines()
+    ports = {}
+    for label, port in zip(lines, lines[1:]):
+        if port.startswith("port "):
+            ports.setdefault(int(port.split()[1]), label.split()[-1])
+    assert [ports[number] for number in sorted(ports)] == [
+        "A0", "A1", "A2", "A3", "A4", "A5", "A6", "A7", "CLK", "VGND", "VNB", "VPB", "VPWR", "X"]

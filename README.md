@@ -1,0 +1,64 @@
+# ILKA
+
+ILKA is a domino standard-cell library for SKY130 and the test structures that compare the clock-delayed dual keeper with a conventional keeper and with high-speed domino. The cells are footed domino gates with an output inverter, drawn double height on pairs of 2.72 um kit rows. Each view is generated from source by the Python package `ilka`.
+
+The schematic of each cell is written with Hdl21 and sky130-hdl21. The layout is generated from a text stick diagram through a rule table into Magic. The two paths are independent, and LVS compares them. The shuttle macro, a routed block with delay chains of each keeper style, an addressable array and corner references, is not built yet.
+
+## Requirements
+
+The tools below must be installed on the machine. The versions are those found on the build machine.
+
+| tool | version | used for |
+|---|---|---|
+| Magic | 8.3.629 | layout, LEF and extraction |
+| Netgen | 1.5.321 | LVS |
+| KLayout | 0.30.8 | the PDK's DRC deck |
+| ngspice | 45 | benches and characterisation |
+| OpenROAD-flow-scripts | OpenROAD 26Q2, in `$FLOW_HOME` | place and route of the shuttle macro |
+| Yosys | 0.69 | synthesis in the flow and Liberty reading |
+| sky130A PDK | in `$PDK_ROOT`, with `PDK=sky130A` | models, rule decks and kit cells |
+| `signoff` | 1.6c | sign-off of the library |
+
+Python 3.11 with the venv module is needed to create the virtual environments. Hdl21 7.0.0 and sky130-hdl21 7.0.0 are installed from PyPI into `.venv-hdl21`, and pytest into `.venv`. On a new machine `.ci/run` installs the Debian packages that provide the shared libraries of these tools, runs `make test` and prints the pending list.
+
+The `signoff` command is installed on the machine and is configured by the project in `signoff/ilka.toml`. The last line of its output is the verdict, and the library is signed off only when that line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds the cells, faults, benches and shuttle parts that are not built yet.
+
+## Building
+
+| command | action |
+|---|---|
+| `make` | Builds every view: the schematic `spice/ilka.spice` with Hdl21 in `.venv-hdl21`, the layouts from `cells/*.stick` into `build/mag`, and the LEF `lef/ilka.lef` with Magic. |
+| `make test` | Runs pytest, then `signoff run signoff/ilka.toml`. |
+
+Both commands create the virtual environments they need on a new machine.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `ilka/` | the Python package that builds the views |
+| `cells/` | one stick diagram for each drawn cell |
+| `spice/` | schematic netlist of the library |
+| `lef/` | LEF with the `ilkadbl` site and the cells |
+| `signoff/` | sign-off configuration and the pending list |
+| `tests/` | pytest tests, with inputs written here in `tests/cases/`, files taken from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
+| `doc/` | reference manual in reStructuredText |
+
+## Cells
+
+The output X is low while CLK is low (precharge) and takes the function of the inputs while CLK is high (evaluation). Inputs must be low or rising while CLK is high. Ports follow the kit: inputs A0 to A15 (or A1, A2, B1), clock CLK, output X, and supplies VPWR, VGND, VPB and VNB.
+
+| cell | function in evaluation | keeper | status |
+|---|---|---|---|
+| ilka_dor8_ck_1 | A0 or ... or A7 | conventional | drawn |
+| ilka_dor8_dk_1 | A0 or ... or A7 | clock-delayed dual | drawn |
+| ilka_dao21_dk_1 | (A1 and A2) or B1 | clock-delayed dual | not built yet |
+| ilka_dor8_hs_1 | A0 or ... or A7 | high-speed domino | not built yet |
+| ilka_dor16_ck_1 | A0 or ... or A15 | conventional | not built yet |
+| ilka_dor16_dk_1 | A0 or ... or A15 | clock-delayed dual | not built yet |
+| ilka_dor8_dk_2 | A0 or ... or A7, twice the output drive | clock-delayed dual | not built yet |
+| ilka_dao21_ck_1 | (A1 and A2) or B1 | conventional | not built yet |
+| ilka_dor8_dkw_1 | as ilka_dor8_dk_1, keepers 1.5 times as wide | clock-delayed dual | not built yet |
+| ilka_dor8_dkww_1 | as ilka_dor8_dk_1, keepers twice as wide | clock-delayed dual | not built yet |
+
+The cells that are not built yet stand on the pending list.
