@@ -56,7 +56,7 @@ pytest: $(VENV)/ready $(HDL_VENV)/ready
 signoff: views
 	$(TIMED) signoff run signoff/ilka.toml
 
-test: views pytest abutment signoff
+test: views abutment pytest signoff
 
 clean:
 	rm -rf build

@@ -4,7 +4,6 @@ import shutil
 import subprocess
 import sys
 import xml.etree.ElementTree as ElementTree
-from collections import Counter
 from dataclasses import dataclass
 from itertools import product
 from pathlib import Path
@@ -13,20 +12,17 @@ import klayout.db as db
 
 from .rules import KitError, pdk_root
 
-ROW = 2720
-PAIR = 2 * ROW
+PAIR = 5440
 TAP = "sky130_fd_sc_hd__tapvpwrvgnd_1"
 NEIGHBOUR = "sky130_fd_sc_hd__nand2_1"
 TOP = "ilka_abutment"
 BOUNDARY = (235, 4)
 METAL1 = (68, 20)
-FLIPS = {"R0": db.Trans.R0, "M90": db.Trans.M90}
+FLIPS = ("R0", "M90")
 TIMEOUT = 3600
 
 # deck switches, one thread, no seal ring
 DECK_SWITCHES = {"feol": "1", "beol": "1", "offgrid": "1", "thr": "1"}
-# categories the deck would report for density or antenna rules
-IGNORED = re.compile(r"density|antenna", re.IGNORECASE)
 
 
 class AbutmentError(Exception):
@@ -72,10 +68,7 @@ def width(layout, cell):
     for layer in (BOUNDARY, METAL1):
         index = layout.find_layer(*layer)
         if index is not None and not cell.bbox_per_layer(index).empty():
-            box = cell.bbox_per_layer(index)
-            if layer == METAL1:
-                return box.right
-            return box.width()
+            return cell.bbox_per_layer(index).right
     raise AbutmentError(f"{cell.name} has neither a boundary nor met1 rails")
 
 
@@ -156,32 +149,35 @@ def write_array(array, folder):
     return target
 
 
+def category_names(element, prefix=""):
+    for category in element.iterfind("categories/category"):
+        name = category.findtext("name")
+        if not name:
+            raise AbutmentError("a report category has no name")
+        yield prefix + name
+        yield from category_names(category, prefix + name + ".")
+
+
+def item_category(item):
+    return ".".join(part.strip("'") for part in (item.findtext("category") or "").strip().split("'.'"))
+
+
 def violations(report_path):
     """{category: item count} for a KLayout report database."""
     try:
         root = ElementTree.parse(report_path).getroot()
     except (OSError, ElementTree.ParseError) as error:
         raise AbutmentError(f"report {report_path} cannot be read: {error}") from error
-    if root.tag != "report-database" or root.find("categories") is None or root.find("items") is None:
+    if root.tag != "report-database" or root.find("items") is None:
         raise AbutmentError(f"report {report_path} is not a KLayout report database")
 
-    counts = {}
-
-    def declare(element, prefix):
-        for category in element.findall("category"):
-            name = category.findtext("name")
-            if not name:
-                raise AbutmentError(f"report {report_path} has a category without a name")
-            counts[prefix + name] = 0
-            declare(category.find("categories") if category.find("categories") is not None else ElementTree.Element("none"),
-                    prefix + name + ".")
-
-    declare(root.find("categories"), "")
-    for item in root.find("items").findall("item"):
-        name = (item.findtext("category") or "").strip().strip("'")
-        name = ".".join(part.strip("'") for part in name.split("'.'"))
+    counts = dict.fromkeys(category_names(root), 0)
+    if not counts:
+        raise AbutmentError(f"report {report_path} holds no rule categories")
+    for item in root.iterfind("items/item"):
+        name = item_category(item)
         if name not in counts:
-            raise AbutmentError(f"report {report_path} has an item in an undeclared category {name!r}")
+            raise AbutmentError(f"report {report_path} has an item in the undeclared category {name!r}")
         counts[name] += 1
     return counts
 
@@ -195,20 +191,22 @@ def first_point(item):
 
 
 def locations(report_path, array, limit=5):
-    """{category: [(cell, flip, x, y)]} for the first few markers of every category."""
-    root = ElementTree.parse(report_path).getroot()
+    """{category: [(owner, x, y)]} for the first few markers of every category."""
     found = {}
-    dbu = array.layout.dbu
-    for item in root.find("items").findall("item"):
-        name = (item.findtext("category") or "").strip().strip("'")
-        markers = found.setdefault(name, [])
+    for item in ElementTree.parse(report_path).getroot().iterfind("items/item"):
+        markers = found.setdefault(item_category(item), [])
         point = first_point(item)
         if point is None or len(markers) >= limit:
             continue
-        spot = db.Point(round(point[0] / dbu), round(point[1] / dbu))
-        owners = [placement for placement in array.placements if placement.box.contains(spot)]
-        owner = f"{owners[0].cell} {owners[0].flip}" if owners else "outside"
-        markers.append((owner, *point))
+
+        # markers inside a placed cell are given in that cell's own frame
+        cell = (item.findtext("cell") or TOP).split(":")[0]
+        if cell != TOP:
+            markers.append((f"{cell} (cell frame)", *point))
+            continue
+        spot = db.Point(round(point[0] / array.layout.dbu), round(point[1] / array.layout.dbu))
+        owners = [f"{placement.cell} {placement.flip}" for placement in array.placements if placement.box.contains(spot)]
+        markers.append((" | ".join(owners) or "outside", *point))
     return found
 
 
@@ -231,8 +229,9 @@ def run_deck(gds, report, klayout="klayout"):
         raise AbutmentError(f"klayout did not finish within {TIMEOUT} s") from error
     log = report.with_suffix(".log")
     log.write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise AbutmentError(f"klayout exited with {run.returncode}; see {log}")
+    # klayout can exit with 0 after the deck raised, so its log is searched as well
+    if run.returncode != 0 or "ERROR:" in log.read_text():
+        raise AbutmentError(f"klayout failed with exit code {run.returncode}; see {log}")
     if not report.is_file():
         raise AbutmentError(f"klayout wrote no report; see {log}")
     return report
@@ -252,21 +251,16 @@ def main(argv=None):
         gds = write_array(array, args.to)
         report = run_deck(gds, Path(args.to) / f"{TOP}.lyrdb", args.klayout)
         counts = violations(report)
-        if not counts:
-            raise AbutmentError(f"report {report} holds no rule categories")
         markers = locations(report, array)
     except (AbutmentError, KitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 
-    total = 0
-    for rule, count in sorted(counts.items()):
-        ignored = bool(IGNORED.search(rule))
-        print(f"{rule} {count}" + (" (ignored)" if ignored else ""))
-        if not ignored:
-            total += count
-            for owner, x, y in markers.get(rule, [])[:count]:
-                print(f"  {owner} at ({x:.3f}, {y:.3f})")
+    for rule, count in counts.items():
+        print(f"{rule} {count}")
+        for owner, x, y in markers.get(rule, []):
+            print(f"  {owner} at ({x:.3f}, {y:.3f})")
+    total = sum(counts.values())
     print(f"{total} violations")
     return 1 if total else 0
 

@@ -27,8 +27,9 @@ The `signoff` command is installed on the machine and is configured by the proje
 
 | command | action |
 |---|---|
-| `make` | Builds every view: the schematic `spice/ilka.spice` with Hdl21 in `.venv-hdl21`, the layouts from `cells/*.stick` into `build/mag`, and the LEF `lef/ilka.lef` with Magic. |
-| `make test` | Runs pytest, then `signoff run signoff/ilka.toml`. |
+| `make` | Builds every view into `build/`: the schematic `build/spice/ilka.spice` with Hdl21 in `.venv-hdl21`, the layouts from `cells/*.stick` into `build/mag`, and the LEF `build/lef/ilka.lef` with Magic. Each step prints its time. |
+| `make test` | Builds the views, runs pytest, runs the project's own abutment array through the PDK's KLayout deck (`make abutment`), then `signoff run signoff/ilka.toml`. |
+| `make update` | Copies the rebuilt schematic and LEF over the committed `spice/ilka.spice` and `lef/ilka.lef`, which `signoff` holds equal to the rebuilt ones. |
 
 Both commands create the virtual environments they need on a new machine.
 
@@ -62,3 +63,7 @@ The output X is low while CLK is low (precharge) and takes the function of the i
 | ilka_dor8_dkww_1 | as ilka_dor8_dk_1, keepers twice as wide | clock-delayed dual | not built yet |
 
 The cells that are not built yet stand on the pending list.
+
+## Areas
+
+The two drawn cells are 12 sites wide (5.52 by 5.44 um, 30.03 um2). The kit's static 8-input OR (two nor4_1 and one nand2_1) takes 16.27 um2, so both cells are 1.85 times its area, against the specification's limit of 1.5 times (24.4 um2) for ilka_dor8_dk_1. The row of ten pull-down and footer gates sets the width, and the limit stands on the pending list.
