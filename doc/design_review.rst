@@ -61,7 +61,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
 Second review
 -------------
 
-A second review of the plan found the four cases below. The rule for each is now written into the plan for the part it concerns, and none of these parts is built yet.
+A second review of the plan found the four cases below, by reading the plan and the specification without simulation. None of these parts is built yet, so no case was simulated. The rule for each is given here, and each case stands on the pending list until its part is built.
 
 .. list-table::
    :header-rows: 1

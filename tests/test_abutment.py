@@ -36,3 +36,16 @@ def test_cell_missing_from_gds_cannot_pass(tmp_path):
     path = tmp_path / "ilka_dor8_ck_1.gds"
     layout.write(str(path))
     assert abutment.main([str(path), "--to", str(tmp_path)]) == 2
+
+
+@pytest.mark.skipif(not all(path.is_file() for path in EXTRACTED),
+                    reason="build/extracted has no cell GDS; make abutment runs this check after signoff extract")
+def test_planted_overlap_is_caught(tmp_path):
+    # a deliberate test fault: one cell laid a quarter site into its neighbour, in a copy of the array
+    array = abutment.build_array(dict(zip(CELLS, EXTRACTED)))
+    first = next(placement for placement in array.placements if placement.cell == CELLS[0])
+    array.place(CELLS[0], "R0", first.box.right - 115, first.box.bottom)
+    report = abutment.run_deck(abutment.write_array(array, tmp_path), tmp_path / "planted.lyrdb")
+    counts = abutment.violations(report)
+    assert sum(counts.values()) > 0
+    assert counts.get("difftap.3", 0) + counts.get("poly.2", 0) + counts.get("li.3", 0) > 0
