@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import library
 from . import rules as kit_rules
 from . import sticks
 from .sticks import COLUMN, HEIGHT, StickError
@@ -373,8 +374,10 @@ def label_layer(drawing, mark):
 
 
 def ports(stick):
+    if stick.cell in library.CELLS:
+        return list(library.CELLS[stick.cell].ports)
     inputs = sorted((mark.net for mark in stick.marks if mark.kind == "pin" and mark.net not in ("CLK", "X")), key=port_key)
-    return list(dict.fromkeys(inputs)) + ["CLK", "VGND", "VNB", "VPB", "VPWR", "X"]
+    return list(dict.fromkeys(inputs)) + ["CLK", *library.SUPPLIES, "X"]
 
 
 def port_key(name):
@@ -382,8 +385,22 @@ def port_key(name):
     return letters, int(name[len(letters):] or 0)
 
 
+def check_nets(stick):
+    """Every net of a stick must be a port or an inner net of its cell in the cell table."""
+    if stick.cell not in library.CELLS:
+        raise LayoutError(f"{stick.path}:0: {stick.cell} is not in the cell table")
+    cell = library.CELLS[stick.cell]
+    known = set(cell.ports) | set(cell.nets)
+    lines = [(band.line, item.net) for band in stick.bands for item in band.gates + band.contacts]
+    lines += [(wire.line, wire.net) for wire in stick.wires] + [(mark.line, mark.net) for mark in stick.marks]
+    for line, net in lines:
+        if net not in known:
+            raise LayoutError(f"{stick.path}:{line}: {net} is no net of {stick.cell}")
+
+
 def write(stick_path, folder, kit="sky130A"):
     stick = sticks.parse(stick_path)
+    check_nets(stick)
     drawing = draw(stick, kit)
     for net in ports(stick):
         if net not in ("VGND", "VPWR", "VNB", "VPB") and not any(m.kind == "pin" and m.net == net for m in stick.marks):

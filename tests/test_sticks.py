@@ -38,6 +38,14 @@ def test_refused(name, line, error, message):
     assert str(caught.value).startswith(f"{path}:{line}: {message}")
 
 
+def test_unknown_net(tmp_path):
+    path = CASES / "unknown_net.stick"
+    with pytest.raises(magic.LayoutError) as caught:
+        magic.write(path, tmp_path)
+    assert str(caught.value).startswith(f"{path}:8: fot is no net of ilka_dor8_ck_1")
+    assert not list(tmp_path.iterdir())
+
+
 # rule limits
 def test_gate_length():
     with pytest.raises(magic.LayoutError, match=r"gate_length_short\.stick:4: .*poly\.1a"):
@@ -62,7 +70,7 @@ def test_one_nfet_rectangles():
 def test_missing_kit(tmp_path, capsys):
     with pytest.raises(rules.KitError):
         rules.table("nokit")
-    stick = str(CASES / "one_nfet.stick")
+    stick = str(ROOT / "cells" / "ilka_dor8_ck_1.stick")
     assert magic.main([stick, "--to", str(tmp_path), "--kit", "nokit"]) != 0
     assert "nokit" in capsys.readouterr().err
     assert not list(tmp_path.iterdir())
