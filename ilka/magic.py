@@ -16,7 +16,6 @@ NWELL_OVERHANG = 190
 N_EDGE = 235
 P_EDGE = 2485
 CUT = 85
-PAD_SHIFT = 0
 IMPLANTS = {"n": (-190, 1015), "p": (1355, 2720)}
 LI_REACH = 255
 
@@ -68,7 +67,7 @@ class Drawing:
 
 
 def draw_band(drawing, band):
-    stick, rule = drawing.stick, drawing.rule
+    rule = drawing.rule
     kind, half = band.kind, band.half
     contacts = {contact.column: contact for contact in band.contacts}
     gates = {gate.column: gate for gate in band.gates}
@@ -107,13 +106,13 @@ def draw_band(drawing, band):
             drawing.fail(band.line, f"the contact {contact.net} at column {contact.column} has no gate beside it")
         if not contact.rows:
             continue
+        # the contact's own diffusion takes the narrower gate, because a step in width beside a gate breaks poly.4
         low, high = span(min(gate.width for gate in beside))
         end = rule("licon.5c") + CUT
         drawing.add("diff" + kind, box(x - end, low, x + end, high), None, band.line)
-        narrow = span(min(gate.width for gate in beside))
         for row in contact.rows:
             y = sticks.level_y(half, row)
-            if y - CUT - narrow[0] < rule("licon.5a") or narrow[1] - y - CUT < rule("licon.5a"):
+            if y - CUT - low < rule("licon.5a") or high - y - CUT < rule("licon.5a"):
                 drawing.fail(band.line, f"the {row} contact of {contact.net} at column {contact.column} is not inside its diffusion (licon.5a)")
             drawing.add(kind + "diffc", square(x, y), contact.net, band.line)
 
@@ -122,8 +121,7 @@ def draw_marks(drawing):
     for mark in drawing.stick.marks:
         point = mark.point
         if mark.kind == "pad":
-            shift = -PAD_SHIFT if (point.column // 2) % 2 == 0 else PAD_SHIFT
-            x = point.x + shift
+            x = point.x
             drawing.add("polycont", square(x, point.y), mark.net, mark.line)
             drawing.add("poly", box(x - CUT - drawing.rule("licon.8"), point.y - CUT - drawing.rule("licon.8a"),
                                     x + CUT + drawing.rule("licon.8"), point.y + CUT + drawing.rule("licon.8a")), mark.net, mark.line)
@@ -160,8 +158,6 @@ def draw_wires(drawing):
                 low, high = sorted([(one.y, ends[0]), (two.y, ends[1])])
                 shape = box(one.x - width // 2, low[0] - low[1], one.x + width // 2, high[0] + high[1])
             drawing.add(wire.layer, shape, wire.net, wire.line)
-        if len(wire.points) == 1:
-            drawing.fail(wire.line, "a wire needs two points")
 
 
 def draw_frame(drawing):
