@@ -31,7 +31,7 @@ build/spice/ilka.spice: ilka/library.py ilka/netlist.py $(HDL_VENV)/ready
 	$(TIMED) $(HDL_VENV)/bin/python -m ilka.netlist $@ $(CELLS)
 
 # layout
-build/mag/%.mag: cells/%.stick ilka/sticks.py ilka/rules.py ilka/magic.py $(VENV)/ready
+build/mag/%.mag: cells/%.stick $(wildcard cells/*.inc) ilka/sticks.py ilka/rules.py ilka/magic.py $(VENV)/ready
 	$(TIMED) $(VENV)/bin/python -m ilka.magic $< --to build/mag
 
 # abstract

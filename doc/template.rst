@@ -55,7 +55,7 @@ Signal li1 stays 0.255 um or more from the outer rails and 0.17 um or more from 
 Stick diagrams
 --------------
 
-Each cell is drawn as a text stick diagram in ``cells/NAME.stick``. A band line lists the columns from a start column: contact columns name the net of the contact (``net@row`` chooses the contact row, ``~net`` leaves the diffusion uncontacted), gate columns name the gate net (``net:w=0.42,l=0.18,m=pfet_01v8`` sets the device), and ``.`` leaves a column empty. Wires (``li``, ``m1``, ``poly``) run through points ``HALF.LEVEL:COLUMN``, and ``pad``, ``via``, ``pin`` and ``label`` place a gate contact, an mcon, a port label or an inner net label. ``ilka/magic.py`` draws the shapes, checks them against the kit's rule table in ``ilka/rules.py`` and writes Magic's .mag. Magic's own rules and the PDK's KLayout deck are the sign-off.
+Each cell is drawn as a text stick diagram in ``cells/NAME.stick``. A band line lists the columns from a start column: contact columns name the net of the contact (``net@row`` chooses the contact row, ``~net`` leaves the diffusion uncontacted), gate columns name the gate net (``net:w=0.42,l=0.18,m=pfet_01v8`` sets the device), and ``.`` leaves a column empty. Wires (``li``, ``m1``, ``poly``) run through points ``HALF.LEVEL:COLUMN``, and ``pad``, ``via``, ``pin`` and ``label`` place a gate contact, an mcon, a port label or an inner net label. An ``include`` line reads a part shared by several cells (the lower half of the eight-input OR cells is ``cells/dor8_pulldown.inc``). Every net must be a port or an inner net of the cell in the cell table, and the port order of the layout is the table's. ``ilka/magic.py`` draws the shapes, checks them against the kit's rule table in ``ilka/rules.py`` and writes Magic's .mag. Magic's own rules and the PDK's KLayout deck are the sign-off.
 
 Area
 ----

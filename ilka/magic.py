@@ -63,7 +63,7 @@ class Drawing:
         return self.rules[name].nm
 
     def fail(self, line, text):
-        raise LayoutError(f"{self.stick.path}:{line}: {text}")
+        raise LayoutError(f"{line or self.stick.path + ':0'}: {text}")
 
 
 def draw_band(drawing, band):
@@ -200,9 +200,9 @@ def check_spacing(drawing, layer, rule, others=()):
 
 def line_at(drawing, layer, point):
     for shape, _, line in drawing.shapes[layer]:
-        if shape.enlarged(300, 300).contains(point):
+        if line and shape.enlarged(300, 300).contains(point):
             return line
-    return 0
+    return None
 
 
 def check(drawing):
@@ -391,7 +391,7 @@ def check_nets(stick):
     lines += [(wire.line, wire.net) for wire in stick.wires] + [(mark.line, mark.net) for mark in stick.marks]
     for line, net in lines:
         if net not in known:
-            raise LayoutError(f"{stick.path}:{line}: {net} is no net of {stick.cell}")
+            raise LayoutError(f"{line}: {net} is no net of {stick.cell}")
 
 
 def write(stick_path, folder, kit="sky130A"):

@@ -53,7 +53,7 @@ class Contact:
 class Band:
     half: str
     kind: str
-    line: int
+    line: str  # file:line
     gates: list
     contacts: list
 
@@ -63,7 +63,7 @@ class Wire:
     layer: str
     net: str
     points: list
-    line: int
+    line: str  # file:line
 
 
 @dataclasses.dataclass
@@ -71,7 +71,7 @@ class Mark:
     kind: str  # pad, via, pin or label
     net: str
     point: Point
-    line: int
+    line: str  # file:line
 
 
 @dataclasses.dataclass
@@ -184,13 +184,15 @@ def parse_band(words, number, fail):
     return band
 
 
-def parse(path):
+def parse(path, stick=None, depth=0):
+    """Read a stick file. An include line reads another file, named from this file's folder, into the same cell."""
     path = Path(path)
     try:
         text = path.read_text()
     except OSError as error:
         raise StickError(path, 0, f"cannot read the stick file ({error.strerror})") from None
-    stick = Stick(str(path))
+    top = stick is None
+    stick = Stick(str(path)) if top else stick
     for number, raw in enumerate(text.splitlines(), 1):
         words = raw.split("#", 1)[0].split()
         if not words:
@@ -199,23 +201,27 @@ def parse(path):
         def fail(message, number=number):
             raise StickError(path, number, message)
 
-        keyword = words[0]
-        if keyword == "cell" and len(words) == 2:
+        keyword, where = words[0], f"{path}:{number}"
+        if keyword == "cell" and len(words) == 2 and top:
             stick.cell = words[1]
-        elif keyword == "sites" and len(words) == 2 and words[1].isdigit():
+        elif keyword == "sites" and len(words) == 2 and words[1].isdigit() and top:
             stick.sites = int(words[1])
+        elif keyword == "include" and len(words) == 2:
+            if depth:
+                fail("an included file may not include another")
+            parse(path.parent / words[1], stick, depth + 1)
         elif keyword == "band":
-            stick.bands.append(parse_band(words, number, fail))
+            stick.bands.append(parse_band(words, where, fail))
         elif keyword in ("li", "m1", "poly") and len(words) >= 4:
             points = [parse_point(word, fail) for word in words[2:]]
             for one, two in zip(points, points[1:]):
                 if one.y != two.y and one.x != two.x:
                     fail(f"the {keyword} wire of {words[1]} bends between {one.level}:{one.column} and {two.level}:{two.column}")
-            stick.wires.append(Wire(keyword, parse_net(words[1], fail), points, number))
+            stick.wires.append(Wire(keyword, parse_net(words[1], fail), points, where))
         elif keyword in ("pad", "via", "pin", "label") and len(words) == 3:
-            stick.marks.append(Mark(keyword, parse_net(words[1], fail), parse_point(words[2], fail), number))
+            stick.marks.append(Mark(keyword, parse_net(words[1], fail), parse_point(words[2], fail), where))
         else:
             fail(f"cannot read '{raw.strip()}'")
-    if not stick.cell or not stick.sites:
+    if top and (not stick.cell or not stick.sites):
         raise StickError(path, 0, "the file names no cell or no number of sites")
     return stick

@@ -38,6 +38,12 @@ def test_refused(name, line, error, message):
     assert str(caught.value).startswith(f"{path}:{line}: {message}")
 
 
+def test_error_in_included_file():
+    with pytest.raises(sticks.StickError) as caught:
+        draw("include_bad")
+    assert str(caught.value).startswith(f"{CASES / 'include_bad.inc'}:2: cannot read 'wire A0 from ch to nt'")
+
+
 def test_unknown_net(tmp_path):
     path = CASES / "unknown_net.stick"
     with pytest.raises(magic.LayoutError) as caught:
