@@ -16,7 +16,8 @@ NWELL_OVERHANG = 190
 N_EDGE = 235
 P_EDGE = 2485
 CUT = 85
-IMPLANTS = {"n": (-190, 1015), "p": (1355, 2720)}
+NSDM = (-190, 1015)
+PSDM_BOTTOM = 1355
 LI_REACH = 255
 
 # Magic type of each drawn layer, in the order the file lists them
@@ -317,10 +318,9 @@ def mag_text(drawing):
 def mask_hints(drawing):
     """Implants across the whole width, on the kit's heights, so that kit cells and taps abut cleanly."""
     width, top = drawing.stick.width // 5, HEIGHT // 5
-    low, high = IMPLANTS["n"]
+    low, high = NSDM
     nsdm = [0, low // 5, width, high // 5, 0, top - high // 5, width, top - low // 5]
-    low, high = IMPLANTS["p"]
-    psdm = [0, low // 5, width, top - low // 5]
+    psdm = [0, PSDM_BOTTOM // 5, width, top - PSDM_BOTTOM // 5]
     return [f"string MASKHINTS_NSDM {' '.join(map(str, nsdm))}", f"string MASKHINTS_PSDM {' '.join(map(str, psdm))}"]
 
 
@@ -399,7 +399,7 @@ def write(stick_path, folder, kit="sky130A"):
     check_nets(stick)
     drawing = draw(stick, kit)
     for net in ports(stick):
-        if net not in ("VGND", "VPWR", "VNB", "VPB") and not any(m.kind == "pin" and m.net == net for m in stick.marks):
+        if net not in library.SUPPLIES and not any(m.kind == "pin" and m.net == net for m in stick.marks):
             raise LayoutError(f"{stick.path}:0: the port {net} has no pin")
     target = Path(folder) / f"{stick.cell}.mag"
     target.parent.mkdir(parents=True, exist_ok=True)

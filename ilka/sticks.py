@@ -148,7 +148,7 @@ def parse_contact(token, column, kind, fail):
     return Contact(column, net, rows)
 
 
-def parse_band(words, number, fail):
+def parse_band(words, where, fail):
     # band HALF KIND MODEL WIDTH LENGTH at COLUMN : TOKENS
     head, colon, tail = " ".join(words).partition(":")
     head = head.split()
@@ -165,7 +165,7 @@ def parse_band(words, number, fail):
         fail("band width and length must be numbers and the start column an integer")
     if start % 2:
         fail(f"a band starts on a contact column (even), not {start}")
-    band = Band(half, kind, number, [], [])
+    band = Band(half, kind, where, [], [])
     tokens = tail.split()
     if not tokens:
         fail("a band has no columns")

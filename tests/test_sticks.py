@@ -48,7 +48,7 @@ def test_unknown_net(tmp_path):
     path = CASES / "unknown_net.stick"
     with pytest.raises(magic.LayoutError) as caught:
         magic.write(path, tmp_path)
-    assert str(caught.value).startswith(f"{path}:8: fot is no net of ilka_dor8_ck_1")
+    assert str(caught.value).startswith(f"{path}:5: fot is no net of ilka_dor8_ck_1")
     assert not list(tmp_path.iterdir())
 
 
