@@ -1,5 +1,11 @@
 CELLS := ilka_dor8_ck_1 ilka_dor8_dk_1
-PYTHON ?= python3
+# both virtual environments use the first of python3.12, python3.11 and python3
+# that is 3.11 or 3.12 and has the venv module: hdl21 7.0.0 accepts Python 3.7
+# to 3.12 and ilka 3.11 and newer. PYTHON=... on the command line or in the
+# environment overrides the choice.
+PYTHON ?= $(or $(shell for p in python3.12 python3.11 python3; do \
+  case `$$p -c 'import sys, venv, ensurepip; print("%d.%d" % sys.version_info[:2])' 2>/dev/null` in \
+  (3.11|3.12) echo $$p; exit;; esac; done),$(error no Python 3.11 or 3.12 with the venv module was found (hdl21 7.0.0 accepts 3.7 to 3.12 and ilka 3.11 and newer); run make PYTHON=/path/to/python))
 VENV := .venv
 HDL_VENV := .venv-hdl21
 TIMED = /usr/bin/time -f "time %e s: $@"
@@ -7,7 +13,7 @@ TIMED = /usr/bin/time -f "time %e s: $@"
 MAG := $(CELLS:%=build/mag/%.mag)
 GDS := $(CELLS:%=build/extracted/%.gds)
 
-.PHONY: all views update test pytest abutment signoff clean
+.PHONY: all views update test pytest abutment hvtp signoff clean
 .DELETE_ON_ERROR:
 
 all: views
@@ -49,6 +55,10 @@ $(GDS): $(MAG) build/spice/ilka.spice
 abutment: $(GDS)
 	$(TIMED) $(VENV)/bin/python -m ilka.abutment $(GDS) --to build/abutment
 
+# hvtp.4 on the written GDS, which the sign-off decks do not check on standard-cell pfets
+hvtp: $(GDS)
+	$(TIMED) $(VENV)/bin/python -m ilka.hvtp $(GDS)
+
 pytest: $(VENV)/ready $(HDL_VENV)/ready
 	$(TIMED) $(VENV)/bin/python -m pytest -q tests --ignore=tests/test_library.py
 	$(TIMED) $(HDL_VENV)/bin/python -m pytest -q tests/test_library.py
@@ -56,7 +66,7 @@ pytest: $(VENV)/ready $(HDL_VENV)/ready
 signoff: views
 	$(TIMED) signoff run signoff/ilka.toml
 
-test: views abutment pytest signoff
+test: views abutment hvtp pytest signoff
 
 clean:
 	rm -rf build

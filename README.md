@@ -19,7 +19,7 @@ The tools below must be installed on the machine. The versions are those found o
 | sky130A PDK | in `$PDK_ROOT`, with `PDK=sky130A` | models, rule decks and kit cells |
 | `signoff` | 1.6c | sign-off of the library |
 
-Python 3.11 with the venv module is needed to create the virtual environments. Hdl21 7.0.0 and sky130-hdl21 7.0.0 are installed from PyPI into `.venv-hdl21`, and pytest into `.venv`. On a new machine `.ci/run` installs the Debian packages that provide the shared libraries of these tools, runs `make test` and prints the pending list.
+Python 3.11 or 3.12 with the venv module is needed to create the virtual environments, as Hdl21 7.0.0 accepts Python 3.7 to 3.12 and `ilka` 3.11 and newer. `make` takes the first of `python3.12`, `python3.11` and `python3` on the `PATH` that is such a Python and uses it for both environments, and stops with a message when none is. `make PYTHON=/path/to/python`, or `PYTHON` in the environment, overrides the choice. Hdl21 7.0.0 and sky130-hdl21 7.0.0 are installed from PyPI into `.venv-hdl21`, and pytest into `.venv`. On a new machine `.ci/run` installs the Debian packages that provide the shared libraries of these tools, runs `make test` and prints the pending list.
 
 The `signoff` command is installed on the machine and is configured by the project in `signoff/ilka.toml`. The last line of its output is the verdict, and the library is signed off only when that line is `SIGNOFF PASS`. `SIGNOFF OPEN` means that every failing item stands on the pending list `signoff/pending`, which also holds the cells, faults, benches and shuttle parts that are not built yet.
 
@@ -28,7 +28,7 @@ The `signoff` command is installed on the machine and is configured by the proje
 | command | action |
 |---|---|
 | `make` | Builds every view into `build/`: the schematic `build/spice/ilka.spice` with Hdl21 in `.venv-hdl21`, the layouts from `cells/*.stick` into `build/mag`, and the LEF `build/lef/ilka.lef` with Magic. Each step prints its time. |
-| `make test` | Builds the views, runs pytest, runs the project's own abutment array through the PDK's KLayout deck (`make abutment`), then `signoff run signoff/ilka.toml`. |
+| `make test` | Builds the views, runs pytest, runs the project's own abutment array through the PDK's KLayout deck (`make abutment`) and its hvtp.4 check of the written GDS (`make hvtp`), then `signoff run signoff/ilka.toml`. |
 | `make update` | Copies the rebuilt schematic and LEF over the committed `spice/ilka.spice` and `lef/ilka.lef`, which `signoff` holds equal to the rebuilt ones. |
 
 Both commands create the virtual environments they need on a new machine.
@@ -66,4 +66,4 @@ The cells that are not built yet stand on the pending list.
 
 ## Areas
 
-The two drawn cells are 12 sites wide (5.52 by 5.44 um, 30.03 um2). The kit's static 8-input OR (two nor4_1 and one nand2_1) takes 16.27 um2, so both cells are 1.85 times its area, against the specification's limit of 1.5 times (24.4 um2) for ilka_dor8_dk_1. The row of ten pull-down and footer gates sets the width, and the limit stands on the pending list.
+ilka_dor8_ck_1 is 7 sites wide (3.22 by 5.44 um, 17.52 um2) and ilka_dor8_dk_1 is 10 sites wide (4.60 by 5.44 um, 25.02 um2). The kit's static 8-input OR (two nor4_1 and one nand2_1) takes 16.27 um2, so the cells are 1.08 and 1.54 times its area, against the specification's limit of 1.5 times (24.4 um2) for ilka_dor8_dk_1. That limit stands on the pending list with the rules that stop a 9-site drawing (doc/template.rst).
