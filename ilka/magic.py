@@ -8,7 +8,7 @@ import klayout.db as db
 from . import library
 from . import rules as kit_rules
 from . import sticks
-from .sticks import COLUMN, HEIGHT, StickError
+from .sticks import HEIGHT, SITE, StickError
 
 RAIL = 240
 NWELL = (1305, 4135)
@@ -18,6 +18,8 @@ P_EDGE = 2485
 CUT = 85
 NSDM = (-190, 1015)
 PSDM_BOTTOM = 1355
+KIT_HVTP = (1250, 4190)
+HVTP_GROW = 180
 LI_REACH = 255
 
 # Magic type of each drawn layer, in the order the file lists them
@@ -47,7 +49,7 @@ class Drawing:
     def __init__(self, stick, table):
         self.stick, self.rules = stick, table
         self.shapes = defaultdict(list)  # layer: [(box, net, line)]
-        self.devices = []  # (model, width, length, gate net, half, column)
+        self.devices = []  # (model, width, length, gate net, half, x)
 
     def add(self, layer, shape, net, line):
         self.shapes[layer].append((shape, net, line))
@@ -70,8 +72,6 @@ class Drawing:
 def draw_band(drawing, band):
     rule = drawing.rule
     kind, half = band.kind, band.half
-    contacts = {contact.column: contact for contact in band.contacts}
-    gates = {gate.column: gate for gate in band.gates}
 
     def span(width):
         width = round(width * 1000)
@@ -80,41 +80,47 @@ def draw_band(drawing, band):
 
     for gate in band.gates:
         width, length = round(gate.width * 1000), round(gate.length * 1000)
+        where = f"gate {gate.net} at x {gate.x}"
         if length < rule("poly.1a"):
-            drawing.fail(band.line, f"gate {gate.net} at column {gate.column} is {gate.length:g} um long, under poly.1a ({drawing.rules['poly.1a'].value:g} um)")
+            drawing.fail(band.line, f"{where} is {gate.length:g} um long, under poly.1a ({drawing.rules['poly.1a'].value:g} um)")
         if width < rule("difftap.1"):
-            drawing.fail(band.line, f"gate {gate.net} at column {gate.column} is {gate.width:g} um wide, under difftap.1")
+            drawing.fail(band.line, f"{where} is {gate.width:g} um wide, under difftap.1")
         if kind == "n" and N_EDGE + width > NWELL[0] - rule("difftap.9"):
-            drawing.fail(band.line, f"gate {gate.net} at column {gate.column} is too wide for the n band (difftap.9)")
+            drawing.fail(band.line, f"{where} is too wide for the n band (difftap.9)")
         if kind == "p" and P_EDGE - width < NWELL[0] + rule("difftap.8"):
-            drawing.fail(band.line, f"gate {gate.net} at column {gate.column} is too wide for the p band (difftap.8)")
+            drawing.fail(band.line, f"{where} is too wide for the p band (difftap.8)")
         low, high = span(gate.width)
-        x = gate.column * COLUMN
-        drawing.add("diff" + kind, box(x - COLUMN, low, x + COLUMN, high), None, band.line)
+        left, right = band.beside(gate)
+        x = gate.x
+        drawing.add("diff" + kind, box(left.x, low, right.x, high), None, band.line)
         drawing.add(TRANSISTOR[gate.model], box(x - length // 2, low, x + length - length // 2, high), gate.net, band.line)
         drawing.add("gatepoly", box(x - length // 2, low - rule("poly.8"), x + length - length // 2, high + rule("poly.8")), gate.net, band.line)
-        drawing.devices.append((gate.model, gate.width, gate.length, gate.net, half, gate.column))
-        for side in (-1, 1):
-            gap = COLUMN - length // 2 - CUT
-            neighbour = contacts.get(gate.column + side)
-            if neighbour and neighbour.rows and gap < rule("licon.11"):
-                drawing.fail(band.line, f"contact {neighbour.net} at column {neighbour.column} is {gap} nm from gate {gate.net} (licon.11)")
+        drawing.devices.append((gate.model, gate.width, gate.length, gate.net, half, gate.x))
+        for neighbour in (left, right):
+            gap = abs(neighbour.x - x) - length // 2 - CUT
+            if neighbour.rows and gap < rule("licon.11"):
+                drawing.fail(band.line, f"contact {neighbour.net} at x {neighbour.x} is {gap} nm from gate {gate.net} (licon.11)")
 
     for contact in band.contacts:
-        x = contact.column * COLUMN
-        beside = [gates[column] for column in (contact.column - 1, contact.column + 1) if column in gates]
+        beside = band.beside(contact)
         if not beside:
-            drawing.fail(band.line, f"the contact {contact.net} at column {contact.column} has no gate beside it")
+            drawing.fail(band.line, f"the contact {contact.net} at x {contact.x} has no gate beside it")
+        widths = {gate.width for gate in beside}
+        if len(widths) > 1:
+            drawing.fail(band.line, f"the gates beside contact {contact.net} at x {contact.x} differ in width, and a step in width beside a gate breaks poly.7")
         if not contact.rows:
             continue
-        # the contact's own diffusion takes the narrower gate, because a step in width beside a gate breaks poly.4
-        low, high = span(min(gate.width for gate in beside))
-        end = rule("licon.5c") + CUT
-        drawing.add("diff" + kind, box(x - end, low, x + end, high), None, band.line)
+
+        # an end contact is enclosed by licon.5a across the band, so licon.5c must hold along it
+        low, high = span(widths.pop())
+        end = len(beside) == 1
+        x = contact.x
+        drawing.add("diff" + kind, box(x - CUT - rule("licon.5a"), low, x + CUT + rule("licon.5a"), high), None, band.line)
         for row in contact.rows:
             y = sticks.level_y(half, row)
-            if y - CUT - low < rule("licon.5a") or high - y - CUT < rule("licon.5a"):
-                drawing.fail(band.line, f"the {row} contact of {contact.net} at column {contact.column} is not inside its diffusion (licon.5a)")
+            enclosure = min(y - CUT - low, high - y - CUT)
+            if enclosure < rule("licon.5c" if end else "licon.5a"):
+                drawing.fail(band.line, f"the {row} contact of {contact.net} at x {x} is not inside its diffusion ({'licon.5c' if end else 'licon.5a'})")
             drawing.add(kind + "diffc", square(x, y), contact.net, band.line)
 
 
@@ -169,8 +175,8 @@ def draw_frame(drawing):
     # the outer rails carry li and mcons on the kit's grid, so that kit cells above and below abut cleanly
     for y in (0, HEIGHT):
         drawing.add("li", box(0, y - CUT, width, y + CUT), "VGND", 0)
-        for column in range(1, 2 * drawing.stick.sites, 2):
-            drawing.add("mcon", square(column * COLUMN, y), "VGND", 0)
+        for site in range(drawing.stick.sites):
+            drawing.add("mcon", square(site * SITE + SITE // 2, y), "VGND", 0)
     drawing.add("nwell", box(-NWELL_OVERHANG, NWELL[0], width + NWELL_OVERHANG, NWELL[1]), "VPB", 0)
     for low, high in ((0, NWELL[0]), (NWELL[1], HEIGHT)):
         drawing.add("pwell", box(0, low, width, high), "VNB", 0)
@@ -186,6 +192,13 @@ def check_spacing(drawing, layer, rule, others=()):
         for shape, net, line in drawing.shapes[extra]:
             by_net[net].insert(shape)
     nets = sorted(by_net, key=str)
+
+    # magic also measures a notch within one net's shape
+    for net in nets:
+        for pair in by_net[net].merged().space_check(distance, False, db.Metrics.Euclidian).each():
+            where = pair.first.bbox().center()
+            drawing.fail(line_at(drawing, layer, where),
+                         f"{layer} of {net} has a notch of {pair.distance() / 1000:g} um at ({where.x / 1000:g}, {where.y / 1000:g}), under {rule} ({distance / 1000:g} um)")
     for index, one in enumerate(nets):
         for two in nets[index + 1:]:
             touching = by_net[one].merged() & by_net[two].merged()
@@ -214,6 +227,15 @@ def check(drawing):
     for kind in ("n", "p"):
         for pair in drawing.region("diff" + kind).space_check(rule("difftap.3"), False, db.Metrics.Euclidian).each():
             drawing.fail(line_at(drawing, "diff" + kind, pair.first.bbox().center()), f"two {kind} diffusions are {pair.distance() / 1000:g} um apart (difftap.3)")
+    # magic and the kit's klayout deck both miss hvtp.4 on the standard-cell pfet types
+    standard = drawing.region("ptran")
+    limit = rule("hvtp.4") + HVTP_GROW
+    for pair in standard.separation_check(drawing.region("ptranhvt"), limit, False, db.Metrics.Euclidian).each():
+        where = pair.first.bbox().center()
+        drawing.fail(line_at(drawing, "ptran", where), f"the pfet_01v8 gate at ({where.x / 1000:g}, {where.y / 1000:g}) is {pair.distance() / 1000:g} um from a pfet_01v8_hvt gate, under hvtp.4 ({limit / 1000:g} um, as hvtp grows {HVTP_GROW / 1000:g} um around the hvt gate)")
+    for pair in standard.separation_check(drawing.region("hvtp"), rule("hvtp.4"), False, db.Metrics.Euclidian).each():
+        where = pair.first.bbox().center()
+        drawing.fail(line_at(drawing, "ptran", where), f"the pfet_01v8 gate at ({where.x / 1000:g}, {where.y / 1000:g}) is {pair.distance() / 1000:g} um from the hvtp carried out to the cell side, under hvtp.4")
     diffusion = drawing.region("diffn", "diffp")
     channels = drawing.region("ntran", "ptran", "ptranhvt")
     for shape, net, line in drawing.shapes["poly"]:
@@ -263,12 +285,25 @@ def check(drawing):
             drawing.fail(line_at(drawing, layer, outside.bbox().center()), f"{layer} lies too near or beyond the cell's side")
 
 
+def draw_hvtp_sides(drawing):
+    """Carry the hvtp of an hvt gate near a side out to it, as kit cells draw theirs, so that the kit's
+    hvtp in the next cell is not within hvtp.2 of it."""
+    width, spacing = drawing.stick.width, drawing.rule("hvtp.2")
+    for gate in drawing.region("ptranhvt").each():
+        grown = gate.bbox().enlarged(HVTP_GROW, HVTP_GROW)
+        if grown.left < spacing:
+            drawing.add("hvtp", box(0, KIT_HVTP[0], grown.right, KIT_HVTP[1]), None, 0)
+        if width - grown.right < spacing:
+            drawing.add("hvtp", box(grown.left, KIT_HVTP[0], width, KIT_HVTP[1]), None, 0)
+
+
 def draw(stick, kit="sky130A"):
     table = kit_rules.table(kit)
     drawing = Drawing(stick, table)
     draw_frame(drawing)
     for band in stick.bands:
         draw_band(drawing, band)
+    draw_hvtp_sides(drawing)
     draw_marks(drawing)
     draw_wires(drawing)
     check(drawing)
@@ -321,7 +356,11 @@ def mask_hints(drawing):
     low, high = NSDM
     nsdm = [0, low // 5, width, high // 5, 0, top - high // 5, width, top - low // 5]
     psdm = [0, PSDM_BOTTOM // 5, width, top - PSDM_BOTTOM // 5]
-    return [f"string MASKHINTS_NSDM {' '.join(map(str, nsdm))}", f"string MASKHINTS_PSDM {' '.join(map(str, psdm))}"]
+    hints = [f"string MASKHINTS_NSDM {' '.join(map(str, nsdm))}", f"string MASKHINTS_PSDM {' '.join(map(str, psdm))}"]
+    hvtp = [value for shape in rectangles(drawing.region("hvtp")) for value in shape]
+    if hvtp:
+        hints.append(f"string MASKHINTS_HVTP {' '.join(map(str, hvtp))}")
+    return hints
 
 
 PORT_USE = {"VGND": "ground bidirectional", "VPWR": "power bidirectional", "VNB": "ground bidirectional",

@@ -52,6 +52,7 @@ SKY130A = [
     Rule("difftap.9", 0.34, "n-diffusion spacing to n-well"),
     Rule("hvtp.1", 0.38, "hvtp width"),
     Rule("hvtp.2", 0.38, "hvtp spacing"),
+    Rule("hvtp.4", 0.18, "hvtp spacing to a pfet_01v8 gate"),
 ]
 
 KITS = {"sky130A": SKY130A}

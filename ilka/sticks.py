@@ -4,11 +4,12 @@ from pathlib import Path
 
 HEIGHT = 5440
 SITE = 460
-COLUMN = 230
+STEP = 210
+GRID = 5
 
 # y of each named level in the lower half, in nm; the upper half is the mirror about 2720
 LEVELS = {
-    "rail": 0, "nb": 360, "nt": 740, "ch": 1160, "cu": 1580, "pl": 1975, "ph": 2320, "mid": 2720,
+    "rail": 0, "nb": 380, "nt": 740, "ch": 1160, "cu": 1580, "pl": 1975, "ph": 2320, "mid": 2720,
     "t1": 495, "t2": 865, "t3": 1235, "t4": 1605, "t5": 1975,
 }
 MODELS = {"n": "nfet_01v8", "p": "pfet_01v8_hvt"}
@@ -25,17 +26,13 @@ class StickError(Exception):
 class Point:
     half: str
     y: int
-    column: int
+    x: int
     level: str
-
-    @property
-    def x(self):
-        return self.column * COLUMN
 
 
 @dataclasses.dataclass
 class Gate:
-    column: int
+    x: int
     net: str
     model: str
     width: float
@@ -44,7 +41,7 @@ class Gate:
 
 @dataclasses.dataclass
 class Contact:
-    column: int
+    x: int
     net: str
     rows: tuple  # level names of the licons; empty where the diffusion passes uncontacted
 
@@ -56,6 +53,11 @@ class Band:
     line: str  # file:line
     gates: list
     contacts: list
+    positions: list = dataclasses.field(default_factory=list)  # gate, contact or None, left to right
+
+    def beside(self, item):
+        index = self.positions.index(item)
+        return [self.positions[other] for other in (index - 1, index + 1) if 0 <= other < len(self.positions) and self.positions[other]]
 
 
 @dataclasses.dataclass
@@ -98,14 +100,20 @@ def level_y(half, level):
     return y if half == "L" else HEIGHT - y
 
 
+def on_grid(value, what, fail):
+    if value % GRID:
+        fail(f"{what} {value} nm is off the {GRID} nm grid")
+    return value
+
+
 def parse_point(text, fail):
     match = re.fullmatch(r"([LU])\.([a-z0-9]+):(\d+)", text)
     if not match:
-        fail(f"'{text}' is no point (HALF.LEVEL:COLUMN, for example L.nb:4)")
-    half, level, column = match.groups()
+        fail(f"'{text}' is no point (HALF.LEVEL:X, for example L.nb:840)")
+    half, level, x = match.groups()
     if level not in LEVELS and not level.isdigit():
         fail(f"unknown level '{level}' in '{text}'; the levels are {', '.join(LEVELS)} or a height in nm")
-    return Point(half, level_y(half, level), int(column), level)
+    return Point(half, on_grid(level_y(half, level), "height", fail), on_grid(int(x), "x", fail), level)
 
 
 def parse_net(text, fail):
@@ -114,7 +122,7 @@ def parse_net(text, fail):
     return text
 
 
-def parse_gate(token, column, kind, model, width, length, fail):
+def parse_gate(token, x, kind, model, width, length, fail):
     net, _, options = token.partition(":")
     parse_net(net, fail)
     for option in filter(None, options.split(",")):
@@ -132,55 +140,63 @@ def parse_gate(token, column, kind, model, width, length, fail):
             fail(f"'{option}' on {net} is no number")
     if model.startswith("nfet") != (kind == "n"):
         fail(f"{model} on {net} does not belong in a {kind} band")
-    return Gate(column, net, model, width, length)
+    return Gate(x, net, model, width, length)
 
 
-def parse_contact(token, column, kind, fail):
+def parse_contact(token, x, kind, fail):
     if token.startswith("~"):
-        return Contact(column, parse_net(token[1:], fail), ())
+        return Contact(x, parse_net(token[1:], fail), ())
     net, _, rows = token.partition("@")
     parse_net(net, fail)
     rows = tuple(rows.split("+")) if rows else (("nb",) if kind == "n" else ("ph",))
     allowed = ("nb", "nt") if kind == "n" else ("pl", "ph")
     for row in rows:
-        if row not in allowed:
-            fail(f"contact row '{row}' of {net} is not one of {', '.join(allowed)}")
-    return Contact(column, net, rows)
+        if row not in allowed and not row.isdigit():
+            fail(f"contact row '{row}' of {net} is not one of {', '.join(allowed)} or a height in nm")
+    return Contact(x, net, rows)
 
 
 def parse_band(words, where, fail):
-    # band HALF KIND MODEL WIDTH LENGTH at COLUMN : TOKENS
+    # band HALF KIND MODEL WIDTH LENGTH at X : TOKENS
     head, colon, tail = " ".join(words).partition(":")
     head = head.split()
     if not colon or len(head) != 8 or head[6] != "at":
-        fail("a band reads: band HALF KIND MODEL WIDTH LENGTH at COLUMN : TOKENS")
+        fail("a band reads: band HALF KIND MODEL WIDTH LENGTH at X : TOKENS")
     _, half, kind, model, width, length, _, start = head
     if half not in ("L", "U") or kind not in ("n", "p"):
         fail(f"band half must be L or U and kind n or p, not {half} {kind}")
     if model not in KNOWN_MODELS:
         fail(f"unknown device model '{model}'")
     try:
-        width, length, start = float(width), float(length), int(start)
+        width, length, x = float(width), float(length), int(start)
     except ValueError:
-        fail("band width and length must be numbers and the start column an integer")
-    if start % 2:
-        fail(f"a band starts on a contact column (even), not {start}")
+        fail("band width and length must be numbers and the start x an integer in nm")
+    on_grid(x, "start x", fail)
     band = Band(half, kind, where, [], [])
     tokens = tail.split()
     if not tokens:
-        fail("a band has no columns")
-    for offset, token in enumerate(tokens):
-        column = start + offset
-        if token == ".":
+        fail("a band has no positions")
+
+    # positions alternate contact and gate, STEP apart; +N widens the next step by N nm
+    for token in tokens:
+        if re.fullmatch(r"\+\d+", token):
+            x += on_grid(int(token[1:]), "widening", fail)
             continue
-        if column % 2:
-            band.gates.append(parse_gate(token, column, kind, model, width, length, fail))
-        else:
-            band.contacts.append(parse_contact(token, column, kind, fail))
-    occupied = {item.column for item in band.gates + band.contacts}
+        item = None
+        if token != "." and len(band.positions) % 2:
+            item = parse_gate(token, x, kind, model, width, length, fail)
+            band.gates.append(item)
+        elif token != ".":
+            item = parse_contact(token, x, kind, fail)
+            band.contacts.append(item)
+        band.positions.append(item)
+        x += STEP
+    if re.fullmatch(r"\+\d+", tokens[-1]):
+        fail("a band ends with a widening")
+
     for gate in band.gates:
-        if not {gate.column - 1, gate.column + 1} <= occupied:
-            fail(f"the gate {gate.net} at column {gate.column} has no diffusion on both sides")
+        if len(band.beside(gate)) != 2:
+            fail(f"the gate {gate.net} at x {gate.x} has no diffusion on both sides")
     return band
 
 
@@ -216,7 +232,7 @@ def parse(path, stick=None, depth=0):
             points = [parse_point(word, fail) for word in words[2:]]
             for one, two in zip(points, points[1:]):
                 if one.y != two.y and one.x != two.x:
-                    fail(f"the {keyword} wire of {words[1]} bends between {one.level}:{one.column} and {two.level}:{two.column}")
+                    fail(f"the {keyword} wire of {words[1]} bends between {one.level}:{one.x} and {two.level}:{two.x}")
             stick.wires.append(Wire(keyword, parse_net(words[1], fail), points, where))
         elif keyword in ("pad", "via", "pin", "label") and len(words) == 3:
             stick.marks.append(Mark(keyword, parse_net(words[1], fail), parse_point(words[2], fail), where))

@@ -26,9 +26,9 @@ def sections(text):
 @pytest.mark.parametrize("name, line, error, message", [
     ("garbled", 5, sticks.StickError, "cannot read 'wire X from nb to nt'"),
     ("bad_net", 5, sticks.StickError, "'9bad' is no net name"),
-    ("gate_one_side", 4, sticks.StickError, "the gate A at column 3 has no diffusion on both sides"),
-    ("contact_no_gate", 4, magic.LayoutError, "the contact Y at column 6 has no gate beside it"),
-    ("unknown_level", 5, sticks.StickError, "unknown level 'top' in 'L.top:4'"),
+    ("gate_one_side", 4, sticks.StickError, "the gate A at x 630 has no diffusion on both sides"),
+    ("contact_no_gate", 4, magic.LayoutError, "the contact Y at x 1260 has no gate beside it"),
+    ("unknown_level", 5, sticks.StickError, "unknown level 'top' in 'L.top:840'"),
     ("absent", 0, sticks.StickError, "cannot read the stick file"),
 ])
 def test_refused(name, line, error, message):
@@ -56,7 +56,19 @@ def test_unknown_net(tmp_path):
 def test_gate_length():
     with pytest.raises(magic.LayoutError, match=r"gate_length_short\.stick:4: .*poly\.1a"):
         draw("gate_length_short")
-    assert draw("one_nfet").devices == [("nfet_01v8", 0.42, 0.15, "A", "L", 3)]
+    assert draw("one_nfet").devices == [("nfet_01v8", 0.42, 0.15, "A", "L", 630)]
+
+
+def test_hvt_spacing():
+    with pytest.raises(magic.LayoutError, match=r"hvtp_short\.stick:4: .* 0\.355 um from a pfet_01v8_hvt gate, under hvtp\.4"):
+        draw("hvtp_short")
+    assert [(device[0], device[5]) for device in draw("hvtp_limit").devices] == [("pfet_01v8_hvt", 630), ("pfet_01v8", 1140)]
+
+
+def test_li_notch():
+    with pytest.raises(magic.LayoutError, match=r"li_notch_short\.stick:\d+: li of P has a notch of 0\.165 um .*li\.3"):
+        draw("li_notch_short")
+    draw("li_notch_limit")
 
 
 def test_li_spacing():
@@ -68,8 +80,8 @@ def test_li_spacing():
 # layout of one nfet, in 5 nm units
 def test_one_nfet_rectangles():
     found = sections(magic.mag_text(draw("one_nfet")))
-    assert found["<< scnmos >>"] == ["rect 123 47 153 131"]
-    assert found["<< ndiffc >>"] == ["rect 75 55 109 89", "rect 167 55 201 89"]
+    assert found["<< scnmos >>"] == ["rect 111 47 141 131"]
+    assert found["<< ndiffc >>"] == ["rect 67 59 101 93", "rect 151 59 185 93"]
     assert "string FIXED_BBOX 0 0 276 1088" in found["<< properties >>"]
 
 
