@@ -87,3 +87,28 @@ A second review of the plan found the four cases below, by reading the plan and 
      - Characterisation needs about 64 core-minutes, not 47. An 8-input OR needs 25 evaluate, 25 precharge and 200 late-input runs and 576 constraint runs (8 inputs, 3 checks, 4 points, 6 steps), which is 826 runs at 0.1 s plus 8 s of loading, about 91 s. A 16-input OR takes 168 s and an AO21 42 s. Six, two and two such cells at four corners take about 3,860 s, and the total reaches 137 core-minutes against 120.
      - Full tables are characterised for one input of each equivalent group. They are shared with the other inputs only where a spot check of each agrees within tolerance. The budget is kept in elapsed time, with spare.
      - Not built yet, issue "ilka_dao21_dk_1, and Liberty and Verilog for the central cells" (the Liberty model and the budgets).
+
+Review of the template change
+-----------------------------
+
+A review of the change to a 0.42 um gate pitch, the clock-edge chains and the Liberty checks found six cases. D1 and D4 concern the drawn cells and are covered here. D2, D3, D5 and D6 belong to the Liberty model and the shuttle macro, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - D1
+     - Magic writes HVTP as each hvt gate grown by 0.18 um and bridges gaps under 0.38 um. Its hvtp.4 rule names pfethvt and not the standard-cell type scpfethvt, and the kit's KLayout deck checks only hvtp.1 and hvtp.2. The 12-site OR8 cells had the precharge gate 0.295 um from its hvt neighbours and HVTP 0.115 um from it, and sign-off passed them.
+     - high
+     - The rule table of ``ilka/rules.py`` carries hvtp.4, and the .mag writer refuses a pfet_01v8 gate within 0.36 um of an hvt gate or 0.18 um of HVTP carried to a cell side (tests at 0.36 and 0.355 um). ``make hvtp`` checks the written GDS (no pfet_01v8 gate within 0.18 um of HVTP) and stands in under a 'tool:' row of the pending list. Drawing the dk cell showed that HVTP bridged over a lower hvt pfet reached the precharge gate above it, so the first two delay-chain pfets are pfet_01v8.
+     - ``make hvtp`` on the redrawn cells (0 failures, both cells) and on the 12-site GDS (both fail, HVTP 0.115 um from the precharge gate), and ``tests/test_hvtp.py`` with planted cases.
+   * - D4
+     - A poly contact pad is 0.27 um wide, so pads of gates on different nets 0.42 um apart are 0.15 um apart against the 0.21 um of poly.2. An eight-gate strip with no two neighbours on one net cannot take all its pads in one row.
+     - medium
+     - Input gates with a pad in the channel are 0.48 um apart, or their pads alternate with a second row over a p band left empty (ilka_dor8_ck_1, 7 sites). Footer and inverter gates share poly columns through both halves instead of taking pads. ilka_dor8_dk_1 needs 10 sites, and its area row stays on the pending list with the rules that stop 9.
+     - Magic's full DRC, ``signoff run`` (drc, lvs, lef, pex, original) and ``make abutment`` (0 violations) on both cells. The ngspice look of ``runs/look/report.txt`` on the extracted netlists.

@@ -14,7 +14,7 @@ Site and outline
    * - site
      - ``ilkadbl``, CLASS CORE, SYMMETRY X Y, 0.46 by 5.44 um, defined in ``lef/ilka.lef``
    * - width
-     - a whole number of sites (both OR8 cells are 12 sites, 5.52 um)
+     - a whole number of sites
    * - VGND rails
      - met1, 0.48 um wide, centred on y = 0 and y = 5.44 um, with li1 0.17 um wide under them and an mcon every 0.46 um at x = 0.23 um + k 0.46 um, on the kit's grid
    * - VPWR rail
@@ -33,7 +33,7 @@ Site and outline
 Bands and grid
 --------------
 
-Columns lie on a 0.23 um grid. Diffusion contacts sit on even columns (the site edges) and gates on odd columns (the site centres), so gates that share a contact are 0.46 um apart. The first contact column is 0.46 um from the cell side, which keeps every diffusion at least 0.135 um inside the outline.
+Contacted gates are 0.42 um apart, as the kit draws its multi-finger cells, and the gate grid is not tied to the 0.46 um site. A strip of diffusion holds gates of one width only, because a step in width between gates one contact apart breaks poly.7. The first contact of a strip is 0.21 um from the first gate and its diffusion ends 0.125 um beyond the contact, 0.135 um or more inside the cell side, so a strip of n gates takes 0.42 n + 0.52 um of width. A pfet_01v8 gate stays 0.36 um from every pfet_01v8_hvt gate (hvtp.4, HVTP being the hvt gate grown by 0.18 um), so the 0.18 um precharge gate is 0.525 um from an hvt neighbour.
 
 .. list-table::
    :header-rows: 1
@@ -42,20 +42,50 @@ Columns lie on a 0.23 um grid. Diffusion contacts sit on even columns (the site 
      - devices
      - y in the lower half (um)
    * - n band
-     - nfet_01v8, pull-down and footer, delay-chain and output pull-down
-     - diffusion from 0.235 up, at most 0.65 wide
+     - nfet_01v8, pull-down, footer, delay-chain and output pull-down
+     - diffusion from 0.235 up, 0.65 wide (0.62 under the keepers of a dk cell)
    * - p band
-     - pfet_01v8 precharge, pfet_01v8_hvt keepers and pull-ups
+     - pfet_01v8 precharge and delay-chain devices, pfet_01v8_hvt keepers and output pull-up
      - diffusion from 2.485 down, at most 0.84 wide
 
-The upper half is the mirror of the lower half about y = 2.72 um. Contact rows lie at y = 0.36 and 0.74 um in the n band and at 1.975 and 2.32 um in the p band. Gate contacts lie in the channel between the bands or, over the empty lower p band, at 1.16 and 1.70 um, alternately, because neighbouring poly pads 0.46 um apart are 0.19 um apart at one height and poly.2 asks for 0.21 um. Within one diffusion run every gate has the same width, because a step in width between gates one contact apart breaks poly.7.
+The upper half is the mirror of the lower half about y = 2.72 um. Contact rows lie at y = 0.38 and 0.74 um in the n band (0.72 um in a 0.62 um strip) and at 1.975 and 2.32 um in the p band. A strip end contact is enclosed by 0.04 um of diffusion along the strip, so it keeps 0.06 um across it (licon.5c).
 
-Signal li1 stays 0.255 um or more from the outer rails and 0.17 um or more from the cell sides, so that the li1 rails of kit cells above, below and beside a cell keep li.3. Inner met1 runs on tracks over the lower p band and in the upper half, clear of the input pins.
+Gate contacts lie in the channel between the bands at y = 1.16 um (1.14 um over a 0.62 um strip). A poly pad is 0.27 um wide, so pads of neighbouring gates 0.42 um apart would be 0.15 um apart against the 0.21 um of poly.2. Gates with a pad in the channel are therefore 0.48 um apart, or their pads alternate with a second row at y = 1.64 to 1.70 um over a p band that holds no device there. A poly column that carries one net through both halves needs no pad of its own in the channel it crosses (the clock columns of the footers), and a gate of one half can take its pad in the other half's p band where that band is empty. The pad of a gate next to a p band stays 0.235 um from the p diffusion (licon.9).
+
+Signal li1 stays 0.255 um or more from the outer rails and 0.17 um or more from the cell sides, so that the li1 rails of kit cells above, below and beside a cell keep li.3. met1 cannot cross the VPWR rail, so only li1 and poly join the halves. Inner met1 runs over the n bands and the p bands, clear of the input pins, so that the router can land on every pin.
 
 Stick diagrams
 --------------
 
-Each cell is drawn as a text stick diagram in ``cells/NAME.stick``. A band line lists the columns from a start column: contact columns name the net of the contact (``net@row`` chooses the contact row, ``~net`` leaves the diffusion uncontacted), gate columns name the gate net (``net:w=0.42,l=0.18,m=pfet_01v8`` sets the device), and ``.`` leaves a column empty. Wires (``li``, ``m1``, ``poly``) run through points ``HALF.LEVEL:COLUMN``, and ``pad``, ``via``, ``pin`` and ``label`` place a gate contact, an mcon, a port label or an inner net label. An ``include`` line reads a part shared by several cells (the lower half of the eight-input OR cells is ``cells/dor8_pulldown.inc``). Every net must be a port or an inner net of the cell in the cell table, and the port order of the layout is the table's. ``ilka/magic.py`` draws the shapes, checks them against the kit's rule table in ``ilka/rules.py`` and writes Magic's .mag. Magic's own rules and the PDK's KLayout deck are the sign-off.
+Each cell is drawn as a text stick diagram in ``cells/NAME.stick``. A band line gives the x of its first contact in nm and then alternates contacts and gates, 0.21 um apart: contact positions name the net of the contact (``net@row`` chooses the contact row by name or height, ``~net`` leaves the diffusion uncontacted), gate positions name the gate net (``net:w=0.42,l=0.18,m=pfet_01v8`` sets the device), ``+N`` widens the next step by N nm, and ``.`` leaves a position empty. Wires (``li``, ``m1``, ``poly``) run through points ``HALF.LEVEL:X`` with x in nm, and ``pad``, ``via``, ``pin`` and ``label`` place a gate contact, an mcon, a port label or an inner net label. A pad is joined by poly to every gate of its net in the same half whose x range holds it. An ``include`` line reads a part shared by several cells. Every net must be a port or an inner net of the cell in the cell table, and the port order of the layout is the table's. ``ilka/magic.py`` draws the shapes, checks them against the kit's rule table in ``ilka/rules.py`` (spacing, notches, enclosures and hvtp.4) and writes Magic's .mag. Magic's own rules and the PDK's KLayout deck are the sign-off. They miss hvtp.4 on the standard-cell pfet types, so ``make hvtp`` checks the written GDS with ``ilka/hvtp.py`` (no pfet_01v8 gate within 0.18 um of HVTP) until they see it.
+
+Floorplans
+----------
+
+Both OR8 cells place A0 to A3 in the lower n band and A4 to A7 in the upper one, each strip running from one inverter drain or supply contact to the other end with the footer next to the inputs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - band
+     - ilka_dor8_ck_1 (7 sites)
+     - ilka_dor8_dk_1 (10 sites)
+   * - upper n
+     - MXN, MF1, A4 to A7
+     - MD2N, MF2, A4 to A7, MF3, MD3N (0.62 um strip)
+   * - upper p
+     - MXP over MXN, MP, MK
+     - MD2P over MD2N, MP, MK2, MK1, and MD3P over MD3N
+   * - lower p
+     - empty, second row of input pads
+     - MD1P, MXP
+   * - lower n
+     - MF0, A0 to A3
+     - MD1N, MF0, A0 to A3, MF1, MXN
+
+The clock reaches every footer and the precharge gate on poly columns that run through both halves: one column in ilka_dor8_ck_1, two in ilka_dor8_dk_1, joined over the lower n band by met1. In ilka_dor8_dk_1 the gates of MD2, MK2 and MK1 take their pads in the lower half's p band, where it is empty, and each half keeps its own foot net (foot and foot_upper), because no li1 corridor is left between the halves. The upper n strip of ilka_dor8_dk_1 is 0.62 um, so that the poly end caps of the keepers keep poly.2 from the input pads between them.
+
+Where an hvt gate lies within 0.635 um of a cell side, its HVTP is carried out to the side over y = 1.25 to 4.19 um as a mask hint, as the kit's cells of a row pair draw theirs. Otherwise the kit's HVTP in the next cell would lie within hvtp.2 of it.
 
 Area
 ----
@@ -68,12 +98,12 @@ Area
      - area (um2)
      - against the kit's static 8-input OR (16.27 um2)
    * - ilka_dor8_ck_1
-     - 12
-     - 30.03
-     - 1.85
+     - 7
+     - 17.52
+     - 1.08
    * - ilka_dor8_dk_1
-     - 12
-     - 30.03
-     - 1.85
+     - 10
+     - 25.02
+     - 1.54
 
-The areas are the outline figures of ``signoff run signoff/ilka.toml`` (check lvs). The limit of 24.4 um2 for ilka_dor8_dk_1 is not met and stands on the pending list.
+The areas are the outline figures of ``signoff run signoff/ilka.toml`` (check lvs). The limit of 24.4 um2 (9 sites) for ilka_dor8_dk_1 is not met and stands on the pending list. Nine sites leave 0.08 um beside an eight-gate strip whose four input pads must be 0.48 um apart (poly.2), and the clock columns through the p bands and their pads need more than that.

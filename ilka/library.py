@@ -57,7 +57,16 @@ class Cell:
         raise KeyError(f"{self.name} has no device {name}")
 
 
-def _nfet(name, drain, gate, source, width=0.65, length=0.15):
+# height of the nfet strips; every nfet that shares a strip is drawn this wide, because a
+# step in width between gates one contact apart breaks poly.7
+STRIP = 0.65
+
+# the upper strip of a dk cell is lower, so that the poly end caps of the keepers above
+# it keep poly.2 from the input pads between them
+STRIP_UNDER_KEEPERS = 0.62
+
+
+def _nfet(name, drain, gate, source, width=STRIP, length=0.15):
     return Device(name, NFET, drain, gate, source, "VNB", width, length)
 
 
@@ -65,12 +74,24 @@ def _pfet(name, drain, gate, source, width, length=0.15, model=PFET_HVT):
     return Device(name, model, drain, gate, source, "VPB", width, length)
 
 
-def _inverter(stage, source, sink):
-    # the first stage's pfet shares diffusion with the 0.84 um precharge device, and a step
-    # in width between two gates one contact apart breaks poly.7, so it is drawn as wide
+@dataclass(frozen=True)
+class Half:
+    foot: str
+    strip: float
+
+
+# the dk strips have no corridor between the halves, so each half keeps its own foot
+HALVES = {
+    "ck": (Half("foot", STRIP), Half("foot", STRIP)),
+    "dk": (Half("foot", STRIP), Half("foot_upper", STRIP_UNDER_KEEPERS)),
+    "hs": (Half("foot", STRIP), Half("foot", STRIP)),
+}
+
+
+def _inverter(stage, source, sink, strip, pwidth=0.42, pmodel=PFET_HVT):
     return (
-        _nfet(f"MD{stage}N", sink, source, "VGND", 0.42),
-        _pfet(f"MD{stage}P", sink, source, "VPWR", 0.84 if stage == 1 else 0.42),
+        _nfet(f"MD{stage}N", sink, source, "VGND", strip),
+        _pfet(f"MD{stage}P", sink, source, "VPWR", pwidth, model=pmodel),
     )
 
 
@@ -78,28 +99,31 @@ def _scaled(width, scale):
     return round(width * scale, 3)
 
 
-def _footer_and_precharge():
+def _footer_and_precharge(halves, fingers):
+    footers = [half for half in halves for _ in range(fingers)]
     return (
-        _nfet("MF0", "foot", "CLK", "VGND"),
-        _nfet("MF1", "foot", "CLK", "VGND"),
+        *(_nfet(f"MF{index}", half.foot, "CLK", "VGND", half.strip) for index, half in enumerate(footers)),
         # long channel keeps the CHIH off-state leakage at ff_100C_1v95 under 50 nA
         _pfet("MP", "dyn", "CLK", "VPWR", 0.84, length=0.18, model=PFET),
     )
 
 
-def _keeper(style, scale):
+def _keeper(style, scale, halves):
+    lower, upper = halves
     if style == "ck":
         return (_pfet("MK", "dyn", "X", "VPWR", _scaled(0.42, scale)),)
 
-    # MK1 stays off until clkbd falls, three inverter delays into evaluation
+    # MK1 stays off until clkbd falls, three inverter delays into evaluation. The first two
+    # stages' pfets are standard Vt: the second shares a strip with the precharge device,
+    # and the HVTP that magic would bridge from the first reaches the precharge gate above it.
     if style == "dk":
         width = _scaled(0.84, scale)
         return (
             _pfet("MK1", "kmid", "clkbd", "VPWR", width),
             _pfet("MK2", "dyn", "X", "kmid", width),
-            *_inverter(1, "CLK", "clkb"),
-            *_inverter(2, "clkb", "clkm"),
-            *_inverter(3, "clkm", "clkbd"),
+            *_inverter(1, "CLK", "clkb", lower.strip, 0.84, PFET),
+            *_inverter(2, "clkb", "clkm", upper.strip, width, PFET),
+            *_inverter(3, "clkm", "clkbd", upper.strip),
         )
 
     # kg is held high until clkd rises, then follows X through MKN
@@ -108,33 +132,45 @@ def _keeper(style, scale):
             _pfet("MK", "dyn", "kg", "VPWR", _scaled(0.42, scale)),
             _pfet("MKP", "kg", "clkd", "VPWR", 0.42),
             _nfet("MKN", "kg", "clkd", "X", 0.42),
-            *_inverter(1, "CLK", "clkb"),
-            *_inverter(2, "clkb", "clkd"),
+            *_inverter(1, "CLK", "clkb", lower.strip),
+            *_inverter(2, "clkb", "clkd", upper.strip),
         )
 
     raise ValueError(f"unknown keeper style {style!r}, expected one of {KEEPERS}")
 
 
-def _output(drive):
+def _output(drive, strip):
     return (
         _pfet("MXP", "X", "dyn", "VPWR", _scaled(0.84, drive)),
-        _nfet("MXN", "X", "dyn", "VGND", _scaled(0.42, drive)),
+        _nfet("MXN", "X", "dyn", "VGND", _scaled(strip, drive)),
     )
 
 
 def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale):
     if release not in RELEASES:
         raise ValueError(f"unknown release {release!r}, expected one of {RELEASES}")
-    devices = (*pulldown, *_footer_and_precharge(), *_keeper(keeper, keeper_scale), *_output(drive))
+    halves = HALVES[keeper]
+
+    # a footer finger in each half, two where the delay chain's inverters close both strips
+    fingers = 2 if keeper == "dk" else 1
+    devices = (*pulldown, *_footer_and_precharge(halves, fingers), *_keeper(keeper, keeper_scale, halves),
+               *_output(drive, halves[0].strip))
     return Cell(name, function, inputs, keeper, release, devices, drive, keeper_scale)
 
 
 def dynamic_or(count, keeper, release, drive=1, keeper_scale=1.0):
+    if keeper not in KEEPERS:
+        raise ValueError(f"unknown keeper style {keeper!r}, expected one of {KEEPERS}")
     inputs = tuple(f"A{index}" for index in range(count))
-    pulldown = tuple(_nfet(f"MA{index}", "dyn", pin, "foot") for index, pin in enumerate(inputs))
+
+    # the first half of the inputs pulls down in the lower strip, the rest in the upper one
+    pulldown = []
+    for index, pin in enumerate(inputs):
+        half = HALVES[keeper][2 * index // count]
+        pulldown.append(_nfet(f"MA{index}", "dyn", pin, half.foot, half.strip))
     name = f"ilka_dor{count}_{keeper}{WIDE_SUFFIX[keeper_scale]}_{drive}"
     function = "(" + "|".join(inputs) + ")&CLK"
-    return _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale)
+    return _cell(name, function, inputs, tuple(pulldown), keeper, release, drive, keeper_scale)
 
 
 def dynamic_ao21(keeper, release, drive=1):

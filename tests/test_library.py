@@ -7,7 +7,7 @@ from ilka.library import CELLS, DRAWN
 
 SPICE = Path(__file__).resolve().parents[1] / "spice" / "ilka.spice"
 KIT_ORDER = ("CLK", "VGND", "VNB", "VPB", "VPWR", "X")
-INTERNAL_NETS = {"dyn", "foot", "kmid", "clkb", "clkm", "clkbd", "clkd", "kg", "ser"}
+INTERNAL_NETS = {"dyn", "foot", "foot_upper", "kmid", "clkb", "clkm", "clkbd", "clkd", "kg", "ser"}
 
 
 def parse_spice(text):
