@@ -10,6 +10,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
 from .rules import KitError, pdk_root
 
 PAIR = 5440
@@ -45,17 +46,7 @@ def deck():
 
 
 def copy_cell(target, path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise AbutmentError(f"{path} does not exist")
-    source = db.Layout()
-    try:
-        source.read(str(path))
-    except RuntimeError as error:
-        raise AbutmentError(f"{path} cannot be read: {error}") from error
-    cell = source.cell(name)
-    if cell is None:
-        raise AbutmentError(f"{path} has no cell {name}")
+    source, cell = gds.read_cell(path, name, AbutmentError)
     if source.dbu != target.dbu:
         raise AbutmentError(f"{path} has a database unit of {source.dbu}, not {target.dbu}")
     copy = target.create_cell(name)

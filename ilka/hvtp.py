@@ -5,6 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from . import gds
 from .rules import SKY130A
 
 NWELL = (64, 20)
@@ -44,17 +45,7 @@ class Result:
 
 
 def read_cell(path, name):
-    path = Path(path)
-    if not path.is_file():
-        raise HvtpError(f"{path} does not exist")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise HvtpError(f"{path} cannot be read: {error}") from error
-    cell = layout.cell(name)
-    if cell is None:
-        raise HvtpError(f"{path} has no cell {name}")
+    layout, cell = gds.read_cell(path, name, HvtpError)
     cell.flatten(True)
     return layout, cell
 

@@ -233,7 +233,11 @@ def check(drawing):
     for pair in standard.separation_check(drawing.region("ptranhvt"), limit, False, db.Metrics.Euclidian).each():
         where = pair.first.bbox().center()
         drawing.fail(line_at(drawing, "ptran", where), f"the pfet_01v8 gate at ({where.x / 1000:g}, {where.y / 1000:g}) is {pair.distance() / 1000:g} um from a pfet_01v8_hvt gate, under hvtp.4 ({limit / 1000:g} um, as hvtp grows {HVTP_GROW / 1000:g} um around the hvt gate)")
-    for pair in standard.separation_check(drawing.region("hvtp"), rule("hvtp.4"), False, db.Metrics.Euclidian).each():
+    sides = drawing.region("hvtp")
+    for covered in (standard & sides).each():
+        where = covered.bbox().center()
+        drawing.fail(line_at(drawing, "ptran", where), f"the pfet_01v8 gate at ({where.x / 1000:g}, {where.y / 1000:g}) lies under the hvtp carried out to the cell side (hvtp.4)")
+    for pair in standard.separation_check(sides, rule("hvtp.4"), False, db.Metrics.Euclidian).each():
         where = pair.first.bbox().center()
         drawing.fail(line_at(drawing, "ptran", where), f"the pfet_01v8 gate at ({where.x / 1000:g}, {where.y / 1000:g}) is {pair.distance() / 1000:g} um from the hvtp carried out to the cell side, under hvtp.4")
     diffusion = drawing.region("diffn", "diffp")

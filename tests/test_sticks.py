@@ -65,6 +65,14 @@ def test_hvt_spacing():
     assert [(device[0], device[5]) for device in draw("hvtp_limit").devices] == [("pfet_01v8_hvt", 630), ("pfet_01v8", 1140)]
 
 
+def test_hvtp_to_side():
+    assert magic.mask_hints(draw("hvtp_side_limit"))[-1] == "string MASKHINTS_HVTP 0 250 145 838"
+    with pytest.raises(magic.LayoutError, match=r"hvtp_side_short\.stick:5: .* 0\.175 um from the hvtp carried out to the cell side"):
+        draw("hvtp_side_short")
+    with pytest.raises(magic.LayoutError, match=r"hvtp_side_under\.stick:5: .* lies under the hvtp carried out to the cell side"):
+        draw("hvtp_side_under")
+
+
 def test_li_notch():
     with pytest.raises(magic.LayoutError, match=r"li_notch_short\.stick:\d+: li of P has a notch of 0\.165 um .*li\.3"):
         draw("li_notch_short")
