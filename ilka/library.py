@@ -146,10 +146,10 @@ def _output(drive, strip):
     )
 
 
-def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale):
+def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale, halves=None):
     if release not in RELEASES:
         raise ValueError(f"unknown release {release!r}, expected one of {RELEASES}")
-    halves = HALVES[keeper]
+    halves = halves or HALVES[keeper]
 
     # a footer finger in each half, two where the delay chain's inverters close both strips
     fingers = 2 if keeper == "dk" else 1
@@ -181,7 +181,10 @@ def dynamic_ao21(keeper, release, drive=1):
         _nfet("MB1", "dyn", "B1", "foot"),
     )
     name = f"ilka_dao21_{keeper}_{drive}"
-    return _cell(name, "((A1&A2)|B1)&CLK", inputs, pulldown, keeper, release, drive, 1.0)
+
+    # one foot for the three pull-downs until the cell is drawn and shows how they split
+    halves = (Half("foot", STRIP), Half("foot", STRIP))
+    return _cell(name, "((A1&A2)|B1)&CLK", inputs, pulldown, keeper, release, drive, 1.0, halves)
 
 
 CELLS = {

@@ -44,6 +44,13 @@ def test_sizes(cell):
     assert cell.device("MP").length >= 0.18
 
 
+@pytest.mark.parametrize("cell", CELLS.values(), ids=CELLS.keys())
+def test_every_foot_has_pulldowns(cell):
+    footers = {device.drain for device in cell.devices if device.name.startswith("MF")}
+    pulldowns = {device.source for device in cell.devices if device.name.startswith(("MA", "MB"))}
+    assert footers <= pulldowns
+
+
 def test_keeper_widths():
     reference = CELLS["ilka_dor8_dk_1"]
     for name in ("MK1", "MK2"):

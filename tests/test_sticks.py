@@ -73,6 +73,14 @@ def test_hvtp_to_side():
         draw("hvtp_side_under")
 
 
+# listed miss: magic's li.1 flags the 0.06 um step that the second wire's end leaves beside
+# the first, and the checker does not refuse it yet
+@pytest.mark.xfail(strict=True, reason="the stick checker misses magic's li.1 at a 0.06 um step between two wires of one net")
+def test_li_step():
+    with pytest.raises(magic.LayoutError, match=r"li_step\.stick"):
+        draw("li_step")
+
+
 def test_li_notch():
     with pytest.raises(magic.LayoutError, match=r"li_notch_short\.stick:\d+: li of P has a notch of 0\.165 um .*li\.3"):
         draw("li_notch_short")
