@@ -49,10 +49,8 @@ build/lef/ilka.lef: $(MAG) ilka/lef.py ilka/lef.tcl
 	$(TIMED) $(VENV)/bin/python -m ilka.lef $(CELLS) --mag build/mag --to $@
 
 # characterisation of the extracted netlists, every corner in one pool
-build/lib/characterise.txt: $(GDS) build/lef/ilka.lef ilka/characterise.py ilka/liberty.py ilka/spice.py signoff/ilka.limits.toml
+build/lib/characterise.txt $(LIBS) &: $(GDS) build/lef/ilka.lef ilka/characterise.py ilka/liberty.py ilka/spice.py signoff/ilka.limits.toml
 	$(TIMED) $(VENV)/bin/python -m ilka.characterise $(CELLS)
-
-$(LIBS): build/lib/characterise.txt
 
 build/verilog/ilka.v: build/lib/ilka__tt_025C_1v80.lib ilka/verilog.py
 	@mkdir -p $(@D)
@@ -78,12 +76,16 @@ shuttle-sta: $(SHUTTLE_GDS)
 	  CORNER=$$corner openroad -no_init -exit shuttle/sta.tcl > build/shuttle/sta_$$corner.txt || exit 1; \
 	done
 
-# keeper length against the hold level, on the schematic; the report is quoted in doc/cells.rst
-KEEPER_LENGTHS ?= 0.15 0.2 0.25 0.3 0.4 0.5 0.6 0.8 1.0
+# keeper length against the hold level, on the schematic; the report is quoted in doc/cells.rst.
+# Each cell has a grid of its own, fine enough that the chosen keeper has at most 2.5% to spare.
+CK_KEEPER_LENGTHS ?= 0.26 0.28 0.30 0.32 0.34 0.36 0.38 0.40 0.42 0.44 0.46 0.48 0.50 0.52 0.54 0.56 0.58 0.60 0.62
+DK_KEEPER_LENGTHS ?= 0.25 0.27 0.29 0.31 0.33 0.35 0.37 0.39 0.41 0.43 0.45 0.47 0.49 0.51 0.53 0.55 0.57 0.59 0.61
+AO21_KEEPER_LENGTHS ?= 0.85 0.88 0.91 0.94 0.97 1 1.03 1.06 1.09 1.12 1.15 1.18 1.21 1.24 1.27 1.3 1.33 1.36 1.39
 
 sizing: spice/ilka.spice $(VENV)/ready
 	@mkdir -p runs/sizing
-	$(TIMED) $(VENV)/bin/python -m ilka.sizing --lengths $(KEEPER_LENGTHS) --to runs/sizing/keepers.txt
+	$(TIMED) $(VENV)/bin/python -m ilka.sizing --ilka_dor8_ck_1 $(CK_KEEPER_LENGTHS) \
+	  --ilka_dor8_dk_1 $(DK_KEEPER_LENGTHS) --ilka_dao21_dk_1 $(AO21_KEEPER_LENGTHS) --to runs/sizing/keepers.txt
 
 # copy rebuilt views over the committed ones
 update: views models

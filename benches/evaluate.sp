@@ -50,11 +50,19 @@ cao1 ao1 0 5f
 .control
 tran 1p 4.5n
 let half = v(vpwr)[0] / 2
+meas tran clock_rise when v(clk)=$&half rise=1
+meas tran clock_fall when v(clk)=$&half fall=1
+
+* a path whose X does not rise, or does not fall again, keeps the half cycle as its delay,
+* which fails both rows
+let dead = clock_fall - clock_rise
 
 * ilka_dor8_ck_1, greatest over its paths
 let evaluate = 0
 let precharge = 0
 foreach path 0 1 2 3 4 5 6 7
+  let rise_ck = dead
+  let fall_ck = dead
   meas tran rise_ck trig v(clk) val=$&half rise=1 targ v(ck$path) val=$&half rise=1
   meas tran fall_ck trig v(clk) val=$&half fall=1 targ v(ck$path) val=$&half fall=1
   if rise_ck gt evaluate
@@ -73,6 +81,8 @@ print delay_ps precharge_ps
 let evaluate = 0
 let precharge = 0
 foreach path 0 1 2 3 4 5 6 7
+  let rise_dk = dead
+  let fall_dk = dead
   meas tran rise_dk trig v(clk) val=$&half rise=1 targ v(dk$path) val=$&half rise=1
   meas tran fall_dk trig v(clk) val=$&half fall=1 targ v(dk$path) val=$&half fall=1
   if rise_dk gt evaluate
@@ -91,6 +101,8 @@ print delay_ps precharge_ps
 let evaluate = 0
 let precharge = 0
 foreach path 0 1
+  let rise_ao = dead
+  let fall_ao = dead
   meas tran rise_ao trig v(clk) val=$&half rise=1 targ v(ao$path) val=$&half rise=1
   meas tran fall_ao trig v(clk) val=$&half fall=1 targ v(ao$path) val=$&half fall=1
   if rise_ao gt evaluate

@@ -47,22 +47,22 @@ The schematic of every cell is written by ``ilka/netlist.py`` from the cell tabl
      - nfet_01v8
      - two of 0.65/0.15
      - four, two in each band
-     - two, one in each band
+     - three, two under the A1 and A2 stack and one under B1
    * - precharge MP
      - pfet_01v8
-     - 0.84/0.18
-     - 0.84/0.18
-     - 0.84/0.18
+     - 1.0/0.18
+     - 1.0/0.18
+     - 1.0/0.18
    * - keeper MK or MK1
      - pfet_01v8_hvt
-     - 0.42/0.38
-     - 0.84/0.50
-     - 0.84/0.50
+     - 0.42/0.34
+     - 0.84/0.43
+     - 0.42/1.12
    * - inner keeper MK2
      - pfet_01v8_hvt
      -
      - 0.84/0.15
-     - 0.84/0.15
+     - 0.42/0.15
    * - MD1P, MD2P, MD3P
      - pfet_01v8, pfet_01v8, pfet_01v8_hvt
      -
@@ -73,40 +73,50 @@ The schematic of every cell is written by ``ilka/netlist.py`` from the cell tabl
      -
      - strip height (0.65 or 0.62)/0.15
      - strip height (0.65 or 0.62)/0.15
-   * - output MXP, MXN
+   * - output MXP0 and MXP1, MXN
      - pfet_01v8_hvt, nfet_01v8
-     - 0.84/0.15, 0.65/0.15
-     - 0.84/0.15, 0.65/0.15
-     - 0.84/0.15, 0.65/0.15
+     - two of 0.84/0.15, 0.65/0.15
+     - two of 0.84/0.15, 0.65/0.15
+     - two of 0.84/0.15, 0.65/0.15
+
+The output stage sets most of the evaluate delay. The two pull-up fingers make the inverter trip high, so X starts to rise soon after dyn starts to fall, and the single pull-down finger only resets X in precharge. With one 0.84 um finger the inverter tripped at 0.455 VDD at ss_100C_1v60 and about 60% of the evaluate delay came after dyn had crossed it. The wider pull-up loads X in precharge, so MP is 1.0 um wide to keep the precharge delay within its row. The AO21 discharges through two devices in series on the A1 and A2 path, so that path has two footer fingers.
 
 Sizing
 ------
 
-The keeper of each cell is the weakest that meets the hold-level row (at least 0.35 VDD) at every corner, with no more than 5% to spare at ff_100C_1v95, where the pull-down conducts most. A stronger keeper adds contention to every evaluation with the keeper on and area. The keepers of ilka_dor8_dk_1 stay 0.84 um wide, so that the half-width fault is still a legal device, and are weakened by length. Only the outer keeper is lengthened, because the gate of the inner one loads X. ``make sizing`` sweeps the keeper length of the schematics against ``benches/hold.sp`` at the four corners and writes ``runs/sizing/keepers.txt``.
+The keeper of each cell is the weakest that meets the hold-level row (at least 0.35 VDD) at every corner, with no more than 2.5% to spare at ff_100C_1v95, where the pull-down conducts most. A stronger keeper adds contention to every evaluation with the keeper on, and area. The 2.5% bound keeps the half-keeper fault, which lowers the level of ilka_dor8_dk_1 by about 0.018 VDD, well clear of the row: with 5% to spare the faulted cell would pass within one bench step. The keepers of ilka_dor8_dk_1 stay 0.84 um wide, so that the half-width fault is still a legal device, and the other cells' keepers start at 0.42 um. Only the outer keeper of a dk cell is lengthened, because the gate of the inner one loads X.
+
+``make sizing`` sweeps the keeper length of each cell's schematic on a grid of its own against ``benches/hold.sp`` at the four corners, runs the half-keeper fault at the chosen length, and writes ``runs/sizing/keepers.txt``. It stops when a cell has no length that meets the row, when the chosen one has more than 2.5% to spare, or when the next longer length has a run that ngspice stopped, so that the choice is not shown to be the weakest. The half-keeper fault is listed as a miss when it leaves the level less than two bench steps (2 VDD/1024) under the row.
 
 The delay chain is sized so that the keeper margin is positive on every path at every corner. MD2P, narrow and long, sets most of the delay. MD1P and MD2P are pfet_01v8 (the HVTP of an hvt device there would reach the precharge gate), and 0.18 um or longer, because a 0.15 um pfet_01v8 that is off with VDD across it leaks about 60 nA at ff_100C_1v95.
 
-.. list-table:: Keeper length against the hold level at ff_100C_1v95, from ``runs/sizing/keepers.txt``
+.. list-table:: Keepers from ``runs/sizing/keepers.txt`` (``make sizing``, 588 s on five cores), hold level on the schematic at ff_100C_1v95
    :header-rows: 1
 
    * - cell
+     - grid (um)
      - drawn keeper
-     - hold level at ff_100C_1v95 (VDD)
+     - hold level (VDD)
      - spare over 0.35 VDD
    * - ilka_dor8_ck_1
-     - MK 0.42/0.38
-     - 0.352
-     - 0.4%
+     - 0.26 to 0.62 in steps of 0.02
+     - MK 0.42/0.34
+     - 0.3525
+     - 0.7%
    * - ilka_dor8_dk_1
-     - MK1 0.84/0.50
-     - 0.352
-     - 0.4%
+     - 0.25 to 0.61 in steps of 0.02
+     - MK1 0.84/0.43
+     - 0.3506
+     - 0.2%
    * - ilka_dao21_dk_1
-     - MK1 0.84/0.50
-     - 0.455
-     - 30%
+     - 0.85 to 1.39 in steps of 0.03
+     - MK1 0.42/1.12
+     - 0.3516
+     - 0.5%
 
-The AO21 pull-down conducts little at a DC input level, because two of its paths are the A1 and A2 stack, so even an outer keeper 1.0 um long leaves 0.411 VDD at ff_100C_1v95. The rule asks for about 2.2 um, which does not fit the 10-site drawing, so the AO21 takes the OR cell's 0.5 um and its keeper stays on the pending list. The sweep varies the length of MK and MK1 together in all three cells, 0.15 to 1.0 um, at the four corners (``make sizing``, 193 s on four cores).
+With MK1 at half width, ilka_dor8_dk_1 holds to 0.3320 VDD at ff_100C_1v95, 18.4 bench steps under the row. The AO21 pull-down conducts little at a DC input level, because two of its paths are the A1 and A2 stack, so its outer keeper is narrow and long. The sweep chose 1.15 um for it (0.3506 VDD on the schematic), but the extracted layout held only to 0.3496 VDD with A1 high, one bench step under the row, so MK1 is drawn one grid step shorter, at 1.12 um.
+
+The kit's ss model of a 0.42 um pfet_01v8_hvt stops ngspice with a time step too small at some lengths when the drain rises above the source, as dyn does at the clock edge. In the sweep this happened at ss_100C_1v60 for ilka_dor8_ck_1 at 0.42 um, which also left the other two cells without a figure at that step (0.41 and 1.09 um). Each cell therefore has a grid of its own: the grids are offset so that no stopped run lies next to a chosen length, and the report lists the stopped runs. A single 0.42/0.43 um device with its drain precharged above its source stops ngspice in the same way at ss_100C_1v60, while the other process corners and widths of 0.5 um and more run.
 
 Specification benches
 ---------------------
@@ -121,13 +131,13 @@ Each row of the specification is measured by a plain ngspice deck in ``benches/`
      - stimulus and measurement
    * - ``evaluate.sp``
      - ``delay_ps``, ``precharge_ps``
-     - One instance for each single discharge path (each OR input, B1, and A1 with A2), its inputs high before CLK rises. CLK rises from 20% to 80% in 40 ps and stays high for 3 ns. The delays are CLK to X at VDD/2, the greatest over the paths of a cell.
+     - One instance for each single discharge path (each OR input, B1, and A1 with A2), its inputs high before CLK rises. CLK rises from 20% to 80% in 40 ps and stays high for 3 ns. The delays are CLK to X at VDD/2, the greatest over the paths of a cell. A path whose X does not rise, or does not fall again, counts the half-cycle (3 ns) for both delays, so a dead path fails both rows.
    * - ``margin.sp``
      - ``keeper_margin_ps``
      - The dual-keeper cells, one instance for each single path. The trip point of the output inverter is found first, by a DC sweep of a source forced on dyn of a second instance in evaluation (X equal to dyn). The margin is the time at which clkbd falls below VDD - 0.5 V less the time at which dyn falls through the trip point, both inside the evaluation half-cycle, the least over the paths. A clkbd that does not fall there gives the negative of the time dyn takes to cross, and a dyn that does not cross gives the negative of the half-cycle.
    * - ``hold.sp``
      - ``rest_vdd``, ``level_vdd``
-     - All inputs of a cell on one DC source, CLK high for 10 us. At 0 V the highest X is the hold at rest. The hold level is found by ten halvings between 0 V and VDD: the highest level at which X stays below 0.1 VDD through the 10 us, so it lies within VDD/1024 below the boundary.
+     - One instance for each state of static-high inputs in which the function is false, its high inputs at VDD and every other input on one DC source, CLK high for 10 us. An OR8 has one such state (every input on the source); the AO21 has three (none high, A1 high, A2 high), printed as ``level_none_vdd``, ``level_a1_vdd`` and ``level_a2_vdd``. At 0 V the highest X is the hold at rest. The level of each state is found by ten halvings between 0 V and VDD: the highest level at which X stays below 0.1 VDD through the 10 us, so it lies within VDD/1024 below the boundary. ``level_vdd`` is the least over the cell's states.
    * - ``leakage.sp``
      - ``chil_na``, ``clil_na``, ``chih_na``
      - Three instances of each cell with VPWR sources of their own, in CHIL (CLK high, every input low), CLIL (CLK low, every input low) and CHIH (CLK high, A0 or B1 high). The VPWR current is averaged from 15 to 20 ns.
@@ -138,7 +148,7 @@ Each row of the specification is measured by a plain ngspice deck in ``benches/`
 Results
 -------
 
-The table gives the figures of ``.ci/run`` on a clean clone of commit 4b812a4 under ``taskset -c 0,1`` (``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
+The table gives the figures of the spec runs of ``signoff run`` (``make test`` on eight cores before the commit, ``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
 
 .. list-table::
    :header-rows: 1
@@ -148,35 +158,35 @@ The table gives the figures of ``.ci/run`` on a clean clone of commit 4b812a4 un
      - ilka_dor8_dk_1
      - ilka_dao21_dk_1
    * - evaluate delay (at most 250 ps)
-     - 175.1, 283.8, 128.0, 139.2
-     - 178.2, 278.6, 128.8, 141.5
-     - 190.7, 304.8, 134.9, 153.0
+     - 140.0, 222.9, 98.0, 109.8
+     - 146.4, 233.7, 101.6, 114.4
+     - 148.2, 241.6, 100.4, 115.1
    * - precharge delay (at most 300 ps)
-     - 194.3, 276.2, 139.2, 138.4
-     - 191.9, 274.3, 137.3, 136.8
-     - 141.3, 196.8, 104.1, 104.5
+     - 181.5, 258.9, 130.1, 132.1
+     - 183.2, 263.0, 130.8, 133.3
+     - 165.8, 233.5, 120.8, 122.4
    * - keeper margin (at least 0 ps)
      -
-     - 100.7, 135.9, 81.8, 59.9
-     - 77.8, 95.6, 66.4, 40.8
+     - 89.5, 120.4, 72.9, 53.0
+     - 81.1, 104.5, 68.3, 48.5
    * - hold at rest (at most 0.1 VDD)
-     - below 3e-6
-     - below 0.0018
-     - below 0.0024
+     - below 2e-6
+     - below 0.0017
+     - below 0.0012
    * - hold level (at least 0.35 VDD)
-     - 0.415, 0.472, 0.389, 0.352
-     - 0.415, 0.446, 0.388, 0.352
-     - 0.506, 0.546, 0.468, 0.455
+     - 0.419, 0.452, 0.392, 0.3525
+     - 0.418, 0.449, 0.390, 0.3506
+     - 0.417, 0.445, 0.394, 0.3506
    * - greatest VPWR current of CHIL, CLIL and CHIH (at most 50 nA)
-     - 0.02, 0.31, 0.05, 4.0
-     - 0.02, 0.20, 0.12, 8.2
-     - 0.01, 0.20, 0.09, 8.2
+     - 0.03, 0.11, 0.02, 4.6
+     - 0.08, 0.24, 0.02, 8.8
+     - 0.03, 0.20, 0.02, 8.7
    * - unity noise gain (at least 0.5 VDD)
-     - 0.847, 1, 0.656, 0.738
-     - 0.725, 1, 0.588, 0.631
-     - 1, 1, 0.841, 1
+     - 0.844, 1, 0.653, 0.725
+     - 0.728, 1, 0.588, 0.628
+     - 1, 1, 0.863, 1
 
-Every row is met at every corner but the evaluate delay at ss_100C_1v60, which stands on the pending list. The footers and pull-downs are 0.65 um high, as the template's n bands allow, and at ss_100C_1v60 they discharge dyn too slowly; estimates with the footers widened to 1.0 um reach about 250 ps, which needs more footer fingers or a taller n band. A unity noise gain of 1 means that no pulse up to VDD reached unity, and the bench says so. At ss_100C_1v60 the slowest evaluation is through the upper band's inputs A4 to A7 in ilka_dor8_dk_1 (278.6 against 271.3 ps) and through A1 with A2 in ilka_dao21_dk_1 (304.8 against 248.3 ps through B1), and the eight paths of ilka_dor8_ck_1 lie within 0.1 ps of each other.
+Every row is met at every corner. The evaluate delay at ss_100C_1v60 was 283.8, 278.6 and 304.8 ps with one output pull-up finger (commit 4b812a4). The slowest path of ilka_dao21_dk_1 is still A1 with A2, through its three footer fingers. The AO21's hold level is least with A1 high, A2 and B1 on the source (0.3506 VDD at ff_100C_1v95, against 0.3525 with A2 high and 0.3721 with every input on the source), and at ss_100C_1v60 A2 high gives the same level. A unity noise gain of 1 means that no pulse up to VDD reached unity, and the bench says so. A VPWR current printed below zero (down to -0.07 nA at ff_n40C_1v95) is under 0.1 nA in size, against the row's 50 nA.
 
 Faults
 ------
@@ -197,11 +207,15 @@ Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a cop
    * - ``bypass_margin.patch``
      - MK1 fed from the first delay inverter in schematic and layout, with clkb and clkbd exchanged so that the keeper gate is still clkbd
      - spec keeper margin
-     - -64.0 ps at ss_100C_1v60, negative at all four corners
+     - -68.1 ps at ss_100C_1v60, negative at all four corners
    * - ``half_keeper.patch``
-     - MK1 of ilka_dor8_dk_1 at 0.42/0.5 um in schematic and layout, in a strip of its own two sites to the right
+     - MK1 of ilka_dor8_dk_1 at 0.42/0.43 um in schematic and layout, in the 0.42 um strip of MD3P, two sites to the right
      - spec hold level
-     - 0.331 VDD at ff_100C_1v95
+     - 0.3320 VDD at ff_100C_1v95, but the faulted 0.42/0.43 um keeper stops ngspice at ss_100C_1v60, so the fault is not counted as caught and stands on the pending list
+   * - ``outer_a1.patch``
+     - MK1 of ilka_dao21_dk_1 gated by A1 instead of clkbd in schematic and layout
+     - spec hold level
+     - 0.092 VDD with A1 high at ff_100C_1v95, and 0.317 VDD with every input on the source
    * - ``swap_a1_b1.patch``
      - A1 and B1 of ilka_dao21_dk_1 exchanged on the pull-down gates in schematic and layout
      - logic

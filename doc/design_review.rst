@@ -74,11 +74,11 @@ A second review of the plan found the four cases below, by reading the plan and 
    * - C1
      - In the clock-edge chains each stage is clocked at its own tap time t_k, so the XOR pulse is (t_16 - t_1) + (d_16 - d_1). After the reference line is subtracted only d_16 - d_1 remains, which is about zero for every keeper style.
      - Each stage is clocked from the X of the previous stage with its A0 already high, so that the CLK-to-X delays add up between launch and arrival. The chain is simulated with one style slowed, and the pulse must grow.
-     - The clock-edge chains of the shuttle macro, and ``runs/shuttle/report.txt`` with ``tests/test_shuttle_runs.py``: a chain of 16 ilka_dor8_dk_1 gives a 3366.8 ps pulse at tt_025C_1v80, the sum of the stage delays less the XOR's arcs, and with stage 8's output pfet at half width the pulse grows by 125.9 ps, the extra delay of stage 8 (100.1 ps) and of stage 9, which its slower edge clocks (26.0 ps).
+     - The clock-edge chains of the shuttle macro, and ``runs/shuttle/report.txt`` with ``tests/test_shuttle_runs.py``: a chain of 16 ilka_dor8_dk_1 gives a 2479.2 ps pulse at tt_025C_1v80, the sum of the stage delays less the XOR's arcs, and with both output pfet fingers of stage 8 at half width the pulse grows by 64.6 ps, the extra delay of stage 8 (49.5 ps) and of stage 9, which its slower edge clocks (15.1 ps).
    * - C2
      - Every input of the addressable array is tied low, so a cell that never evaluates reads as a perfect hold. A wrong decoder polarity, a gated clock that never rises or a wrong mux select also reads 0 for 10 us.
      - A0 of the array cells is driven from a test pin, low for the hold measurement and high to check that each selected X rises.
-     - The addressable array of the shuttle macro, and the two-cell slice in ``runs/shuttle/report.txt`` at ff_100C_1v95: with the test pin low the selected X peaks at 0.003 VDD over 10 us, with it high the selected X and the mux output reach 0.998 and 0.999 VDD, and with the other address the first cell's clock and X stay below 0.001 VDD.
+     - The addressable array of the shuttle macro, and the two-cell slice in ``runs/shuttle/report.txt`` at ff_100C_1v95: with the test pin low the selected X peaks at 0.003 VDD over 10 us, with it high the selected X and the mux output reach 0.992 and 0.999 VDD, and with the other address the first cell's clock and X stay below 0.001 VDD.
    * - C3
      - No timing check covers a CLK low phase too short to precharge. At ss_100C_1v60 precharge can take 300 ps. With 150 ps low, dyn is not restored, the keeper is off because X is high, and X stays at 1 through evaluation.
      - ``min_pulse_width_low`` on CLK is characterised at every corner, with dyn fully precharged and clkbd (or clkd) back at its precharge level, and written to Liberty.
@@ -132,3 +132,33 @@ A review of the change to a 0.42 um gate pitch, the clock-edge chains and the Li
      - low
      - The test pin drives B1 of every AO21 cell.
      - ``ilka/shuttle.py`` puts B1 of ilka_dao21_dk_1 on ``array_in`` (``tests/test_shuttle.py``), and the two-cell slice of ``runs/shuttle/report.txt`` shows the AO21 X at 0.999 VDD with the test pin high.
+
+Review of the output-stage and Liberty-model change
+---------------------------------------------------
+
+A review of the skewed output stage, the keepers sized again and the Liberty model held to a chain found four cases, E1 to E4. E3 concerns the sizing of the central cells. Two more cases were found while the cells were studied on their extracted netlists before this change, and are recorded under it as E3.1 and E3.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 27 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - E3
+     - With keepers sized to 5% spare (0.3675 VDD at ff_100C_1v95), the half-keeper fault, which lowers the level by about 0.0176 VDD, leaves ilka_dor8_dk_1 at 0.3499 VDD, one bench step of VDD/1024 from passing.
+     - medium
+     - Each cell's keeper length is swept on a grid fine enough for at most 2.5% spare, and ``make sizing`` stops beyond it. The fault's margin under the row is written with each sizing and is a listed miss under two bench steps.
+     - ``runs/sizing/keepers.txt`` (``make sizing``): 0.7%, 0.2% and 0.5% to spare on the schematics of ilka_dor8_ck_1, ilka_dor8_dk_1 and ilka_dao21_dk_1 as drawn, and the fault at 0.3320 VDD, 18.4 bench steps under the row. ``tests/test_sizing.py`` at 0.35875 and 0.35876 VDD and at 2 and 1.99 steps. In signoff's fault run the faulted cell prints 0.3320 VDD at ff_100C_1v95, but its 0.42/0.43 um keeper stops ngspice at ss_100C_1v60, so the fault stands on the pending list.
+   * - E3.1
+     - The hold bench put every input of a cell on one DC source, which for an AO21 is not its weakest false state. On the extracted ilka_dao21_dk_1 at ff_100C_1v95 the level was 0.455 VDD with all inputs on one source and 0.429 VDD with A1 at VDD. The outer keeper gated by A1 instead of clkbd kept the one-source level at 0.362 VDD and fell to 0.112 VDD with A1 high.
+     - medium
+     - ``benches/hold.sp`` runs one instance for each state of static-high inputs in which the function is false (for the AO21: none high, A1 high, A2 high), prints each, and prints the least as ``level_vdd``. ``tests/faults/outer_a1.patch`` plants the surviving fault.
+     - ``tests/test_benches.py`` with an AO21 stand-in whose A1-high state, and in a second case its A2-high state, is the weakest. ``tests/faults/outer_a1.patch`` fails the row at every corner in signoff's fault run: 0.092 VDD with A1 high at ff_100C_1v95. With the 0.42 um keepers of the redrawn cell the one-source state also falls, to 0.317 VDD.
+   * - E3.2
+     - When a path's measurement failed, the evaluate bench kept the greatest of the other paths, so a cell with the A2 device removed printed 248.3 ps at ss_100C_1v60.
+     - medium
+     - A path whose X does not rise, or does not fall again, counts the half-cycle (3 ns) for both delays.
+     - ``tests/test_benches.py`` with a dead first path and a dead last path in each cell, an output that stops at 0.49 VDD and one that never rises, all printing 3000 ps.

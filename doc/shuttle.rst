@@ -37,7 +37,7 @@ Constraints
 Results
 -------
 
-The figures come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing), from ``make test`` and ``make shuttle-sta`` on the same sources on eight cores, and from ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``). ``signoff run`` passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,499 devices.
+The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table and the chain and array figures come from ``make test`` and ``make shuttle-sta`` on eight cores, and from ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), on the sources of the skewed output stage (``make test`` on eight cores before the commit). ``signoff run`` passes the routed check on those sources: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
 
 .. list-table::
    :header-rows: 1
@@ -60,17 +60,17 @@ The figures come from ``.ci/run`` on a clean clone of commit 845dadb under ``tas
      - tt_025C_1v80
      - ss_100C_1v60
    * - worst setup slack, worst hold slack
-     - 2.90, 0.45
-     - 1.69, 0.11
+     - 3.31, 0.43
+     - 2.31, 0.08
    * - evaluation window of the late-input chains, slack (ck, dk)
-     - 3.03, 2.90
-     - 1.73, 1.69
+     - 3.51, 3.31
+     - 2.61, 2.31
    * - stage-16 CLK pulse of the ck chain, high and low
-     - 6.94, 5.06
-     - 6.61, 5.39
+     - 7.23, 4.77
+     - 7.33, 4.66
    * - stage-16 CLK pulse of the dk chain, high and low
-     - 6.73, 5.26
-     - 6.55, 5.42
+     - 7.39, 4.61
+     - 7.57, 4.40
 
 Every pulse-width check of stage 16 is met. The low phase is the one that shortens along a chain, because the precharge delays add up to more than the evaluation delays. Every ILKA CLK pin has a clock, and the only CLK pins without one are the 18 ring-divider flip-flops.
 
@@ -86,24 +86,24 @@ Chain and array runs
      - tt_025C_1v80
      - ss_100C_1v60
    * - CLK-to-X delay of stages 3 to 15
-     - 228.9 to 229.0
-     - 362.1 to 362.2
+     - 170.2
+     - 275.6
    * - XOR pulse (rising edges)
-     - 3366.8
-     - 5337.9
+     - 2479.2
+     - 4030.8
    * - sum of the CLK-to-X delays of stages 2 to 16
-     - 3444.8
-     - 5454.6
-   * - XOR pulse with stage 8's output pfet at half width
-     - 3492.8
-     - 5583.9
+     - 2558.7
+     - 4144.6
+   * - XOR pulse with both output pfet fingers of stage 8 at half width
+     - 2543.8
+     - 4157.3
    * - pulse lengthened by
-     - 125.9
-     - 245.9
+     - 64.6
+     - 126.5
    * - stage 8 slower by, and stage 9 slower by
-     - 100.1, 26.0
-     - 178.9, 66.8
+     - 49.5, 15.1
+     - 89.4, 37.0
 
-The pulse is the sum of the stage delays less the difference of the XOR's two input arcs (78 ps at tt_025C_1v80). With one stage's output pfet at half width, planted in a copy of the netlist, the pulse grows by that stage's extra delay and by the extra delay of the next stage, which its slower edge clocks; every other stage moves by less than 0.3 ps.
+The pulse is the sum of the stage delays less the difference of the XOR's two input arcs (80 ps at tt_025C_1v80). With one stage's output pfet fingers at half width, planted in a copy of the netlist, the pulse grows by that stage's extra delay and by the extra delay of the next stage, which its slower edge clocks; every other stage moves by less than 0.2 ps. The narrower pull-up also loads X less, so the precharge edges of the chain move by 13.9 ps at tt_025C_1v80, more than the quarter of stage 8's slow-down that ``tests/test_shuttle_runs.py`` expects, and the slow-down itself is under the 50 ps that the test asks; both cases are listed misses.
 
-A two-cell slice of the array (ilka_dor8_dk_1 on address 0 and ilka_dao21_dk_1 on address 1, clocks gated by kit and2_1 gates, X through a kit mux2_1) at ff_100C_1v95 with the clock high for 10 us: with address 0 and the test pin low the selected X peaks at 0.003 VDD and the mux output stays at 0, with the test pin high the selected X and the mux output rise to 0.998 and 0.999 VDD (342.7 ps from the clock), and with address 1 the gated clock of the first cell peaks at 0.001 VDD, its X at 0.001 VDD, and the output follows the second cell.
+A two-cell slice of the array (ilka_dor8_dk_1 on address 0 and ilka_dao21_dk_1 on address 1, clocks gated by kit and2_1 gates, X through a kit mux2_1) at ff_100C_1v95 with the clock high for 10 us: with address 0 and the test pin low the selected X peaks at 0.003 VDD and the mux output stays at 0, with the test pin high the selected X and the mux output rise to 0.992 and 0.999 VDD (330.4 ps from the clock), and with address 1 the gated clock of the first cell peaks at 0.001 VDD, its X below 0.001 VDD, and the output follows the second cell.

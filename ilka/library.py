@@ -100,28 +100,30 @@ def _scaled(width, scale):
 
 
 def _footer_and_precharge(halves, fingers):
-    footers = [half for half in halves for _ in range(fingers)]
+    footers = [half for half, count in zip(halves, fingers) for _ in range(count)]
     return (
         *(_nfet(f"MF{index}", half.foot, "CLK", "VGND", half.strip) for index, half in enumerate(footers)),
         # long channel keeps the CHIH off-state leakage at ff_100C_1v95 under 50 nA
-        _pfet("MP", "dyn", "CLK", "VPWR", 0.84, length=0.18, model=PFET),
+        _pfet("MP", "dyn", "CLK", "VPWR", 1.0, length=0.18, model=PFET),
     )
 
 
-# keeper lengths from the sweep of make sizing: the longest that hold X low with every input
-# at 0.35 VDD at ff_100C_1v95. The AO21's pull-down is weaker, and the 2.2 um outer keeper that
-# the rule asks for does not fit its drawing, so it takes the OR cell's length. A dk cell
-# weakens only the outer keeper MK1, because the gate of MK2 loads X. The hs keeper is not sized.
-KEEPER_LENGTH = {
-    "or8": {"ck": 0.38, "dk": 0.5, "hs": 0.15},
-    "ao21": {"ck": 0.38, "dk": 0.5},
+# keeper width and length, (um, um), from the sweep of make sizing: the weakest that hold X low
+# at 0.35 VDD on the least state of every corner. The AO21's is one grid step shorter than the
+# sweep's choice, because its extracted layout held to 0.3496 VDD at 1.15 um. A dk cell weakens only the outer keeper MK1,
+# because the gate of MK2 loads X, and MK2 takes MK1's width. ilka_dor8_dk_1 keeps 0.84 um so
+# that the half-width fault is still a legal device. The hs keeper is not sized.
+KEEPER = {
+    "or8": {"ck": (0.42, 0.34), "dk": (0.84, 0.43), "hs": (0.42, 0.15)},
+    "ao21": {"ck": (0.42, 0.34), "dk": (0.42, 1.12)},
 }
 
 
-def _keeper(style, scale, halves, length):
+def _keeper(style, scale, halves, size):
     lower, upper = halves
+    width, length = _scaled(size[0], scale), size[1]
     if style == "ck":
-        return (_pfet("MK", "dyn", "X", "VPWR", _scaled(0.42, scale), length),)
+        return (_pfet("MK", "dyn", "X", "VPWR", width, length),)
 
     # MK1 stays off until clkbd falls, three inverter delays into evaluation. The first two
     # stages' pfets are standard Vt, because the HVTP of an hvt device there would reach the
@@ -129,7 +131,6 @@ def _keeper(style, scale, halves, length):
     # 50 nA at ff_100C_1v95. MD2P is narrow and long to delay clkbd until dyn has crossed the
     # output trip point on the slowest path, the A1 and A2 stack of the AO21.
     if style == "dk":
-        width = _scaled(0.84, scale)
         return (
             _pfet("MK1", "kmid", "clkbd", "VPWR", width, length),
             _pfet("MK2", "dyn", "X", "kmid", width),
@@ -141,7 +142,7 @@ def _keeper(style, scale, halves, length):
     # kg is held high until clkd rises, then follows X through MKN
     if style == "hs":
         return (
-            _pfet("MK", "dyn", "kg", "VPWR", _scaled(0.42, scale)),
+            _pfet("MK", "dyn", "kg", "VPWR", width, length),
             _pfet("MKP", "kg", "clkd", "VPWR", 0.42),
             _nfet("MKN", "kg", "clkd", "X", 0.42),
             *_inverter(1, "CLK", "clkb", lower.strip),
@@ -151,24 +152,27 @@ def _keeper(style, scale, halves, length):
     raise ValueError(f"unknown keeper style {style!r}, expected one of {KEEPERS}")
 
 
+# two pull-up fingers for each unit of drive, so that the inverter trips high and X rises
+# fast; the one pull-down finger only resets X in precharge
 def _output(drive, strip):
     return (
-        _pfet("MXP", "X", "dyn", "VPWR", _scaled(0.84, drive)),
+        *(_pfet(f"MXP{index}", "X", "dyn", "VPWR", 0.84) for index in range(2 * drive)),
         _nfet("MXN", "X", "dyn", "VGND", _scaled(strip, drive)),
     )
 
 
-def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale, keeper_length, halves=None,
+def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale, keeper_size, halves=None,
           fingers=None):
     if release not in RELEASES:
         raise ValueError(f"unknown release {release!r}, expected one of {RELEASES}")
     halves = halves or HALVES[keeper]
 
-    # a footer finger in each half, two where the delay chain's inverters close both strips
+    # footer fingers in the lower and upper half, two each where the delay chain's inverters
+    # close both strips
     if fingers is None:
-        fingers = 2 if keeper == "dk" else 1
+        fingers = (2, 2) if keeper == "dk" else (1, 1)
     devices = (*pulldown, *_footer_and_precharge(halves, fingers),
-               *_keeper(keeper, keeper_scale, halves, keeper_length), *_output(drive, halves[0].strip))
+               *_keeper(keeper, keeper_scale, halves, keeper_size), *_output(drive, halves[0].strip))
     return Cell(name, function, inputs, keeper, release, devices, drive, keeper_scale)
 
 
@@ -185,15 +189,15 @@ def dynamic_or(count, keeper, release, drive=1, keeper_scale=1.0):
     name = f"ilka_dor{count}_{keeper}{WIDE_SUFFIX[keeper_scale]}_{drive}"
     function = "(" + "|".join(inputs) + ")&CLK"
     return _cell(name, function, inputs, tuple(pulldown), keeper, release, drive, keeper_scale,
-                 KEEPER_LENGTH["or8"][keeper])
+                 KEEPER["or8"][keeper])
 
 
 def dynamic_ao21(keeper, release, drive=1):
     inputs = ("A1", "A2", "B1")
     lower, upper = HALVES[keeper]
 
-    # the A1 and A2 stack pulls down in the lower strip and B1 in the upper one, each half
-    # with a single footer finger, because nine nfets in three strips already fill both n bands
+    # the A1 and A2 stack pulls down in the lower strip over three footer fingers, and B1 in the
+    # upper one over a single finger
     pulldown = (
         _nfet("MA1", "dyn", "A1", "ser", lower.strip),
         _nfet("MA2", "ser", "A2", lower.foot, lower.strip),
@@ -201,7 +205,7 @@ def dynamic_ao21(keeper, release, drive=1):
     )
     name = f"ilka_dao21_{keeper}_{drive}"
     return _cell(name, "((A1&A2)|B1)&CLK", inputs, pulldown, keeper, release, drive, 1.0,
-                 KEEPER_LENGTH["ao21"][keeper], fingers=1)
+                 KEEPER["ao21"][keeper], fingers=(3, 1))
 
 
 CELLS = {

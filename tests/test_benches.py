@@ -154,14 +154,27 @@ def test_output_just_over_half_vdd_is_measured(tmp_path):
     assert printout.figure("precharge_ps") == pytest.approx(dict.fromkeys(CELLS, 100), abs=1.5)
 
 
-def test_output_just_under_half_vdd_fails(tmp_path):
-    with pytest.raises(BenchError, match="failed!"):
-        run_bench(tmp_path, "evaluate", "standin_evaluate_partial.spice", xtop=0.49)
+def test_output_just_under_half_vdd_prints_the_half_cycle(tmp_path):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_partial.spice", xtop=0.49)
+    assert printout.figure("delay_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
+    assert printout.figure("precharge_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
 
 
-def test_output_that_never_rises_fails(tmp_path):
-    with pytest.raises(BenchError, match="rise_ck"):
-        run_bench(tmp_path, "evaluate", "standin_evaluate_stuck.spice")
+def test_output_that_never_rises_prints_the_half_cycle(tmp_path):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_stuck.spice")
+    assert printout.figure("delay_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
+
+
+@pytest.mark.parametrize("first, last", [(10, 0.17), (0.10, 10)])
+def test_dead_path_prints_the_half_cycle_in_either_place(tmp_path, first, last):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_dead.spice", pfirst=first, plast=last)
+    assert printout.figure("delay_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
+    assert printout.figure("precharge_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
+
+
+def test_live_paths_of_the_dead_path_case(tmp_path):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_dead.spice", pfirst=0.10, plast=0.17)
+    assert printout.figure("delay_ps") == pytest.approx(dict(zip(CELLS, (170, 180, 170))), abs=1.5)
 
 
 # margin.sp
@@ -241,9 +254,10 @@ HOLD_STEP = 1 / 1024
 LEVELS = {"ilka_dor8_ck_1": 0.3, "ilka_dor8_dk_1": 0.45, "ilka_dao21_dk_1": 0.6}
 
 
-def hold_levels(tmp_path, xhigh, vdd=VDD):
+def hold_levels(tmp_path, xhigh, vdd=VDD, a1_level=0.9, a2_level=0.9):
     return run_bench(tmp_path, "hold", "standin_hold_level.spice", vdd=vdd, xhigh=xhigh,
-                     ck_level=LEVELS["ilka_dor8_ck_1"], dk_level=LEVELS["ilka_dor8_dk_1"], ao_level=LEVELS["ilka_dao21_dk_1"])
+                     ck_level=LEVELS["ilka_dor8_ck_1"], dk_level=LEVELS["ilka_dor8_dk_1"], ao_level=LEVELS["ilka_dao21_dk_1"],
+                     a1_level=a1_level, a2_level=a2_level)
 
 
 @pytest.mark.parametrize("vdd", [1.6, 1.95])
@@ -258,14 +272,24 @@ def test_output_just_over_a_tenth_of_vdd_counts(tmp_path):
     printout = hold_levels(tmp_path, 0.102)
     for cell, level in printout.figure("level_vdd").items():
         assert LEVELS[cell] - HOLD_STEP <= level < LEVELS[cell], cell
-    assert "holds with every input at VDD" not in printout.text
+    assert "holds with every searched input at VDD" not in printout.text
 
 
 def test_output_just_under_a_tenth_of_vdd_holds(tmp_path):
     printout = hold_levels(tmp_path, 0.098)
     assert printout.figure("level_vdd") == pytest.approx(dict.fromkeys(CELLS, 1 - HOLD_STEP), abs=1e-6)
-    for short in ("ck", "dk", "ao"):
-        assert f"{short} holds with every input at VDD" in printout.text
+    for short in ("ck", "dk", "ao", "a1", "a2"):
+        assert f"{short} holds with every searched input at VDD" in printout.text
+
+
+@pytest.mark.parametrize("a1_level, a2_level, least", [(0.41, 0.53, 0.41), (0.53, 0.41, 0.41)])
+def test_weakest_false_state_sets_the_ao21_level(tmp_path, a1_level, a2_level, least):
+    printout = hold_levels(tmp_path, 0.5, a1_level=a1_level, a2_level=a2_level)
+    ao21 = ("ilka_dao21_dk_1",)
+    states = {"level_none_vdd": LEVELS["ilka_dao21_dk_1"], "level_a1_vdd": a1_level, "level_a2_vdd": a2_level}
+    for name, level in states.items():
+        assert level - HOLD_STEP <= printout.figure(name, ao21)["ilka_dao21_dk_1"] < level, name
+    assert least - HOLD_STEP <= printout.figure("level_vdd")["ilka_dao21_dk_1"] < least
 
 
 @pytest.mark.parametrize("first, second", [(0.04, 0.07), (0.07, 0.04)])

@@ -4,6 +4,7 @@ from pathlib import Path
 import pytest
 
 from ilka import characterise as ch
+from ilka import liberty
 from ilka import spice
 from ilka.library import CELLS, Cell
 
@@ -147,6 +148,35 @@ def test_bisection_against_a_direct_sweep(tmp_path):
         boundary = min(works)
         assert max(fails) < boundary, f"{run.kind}: the cell works below a value at which it fails"
         assert bisected[run.id, "hi"] - step - 2e-12 <= boundary <= bisected[run.id, "hi"] + 1e-15
+
+
+def test_clock_arc_is_the_slowest_single_path(tmp_path):
+    """Stands in for signoff's arcs item of ilka_dor8_ck_1 at ff_n40C_1v95, 40 ps and 50 fF, where
+    signoff takes two high inputs as the slowest side state."""
+    cell = CELLS["ilka_dor8_ck_1"]
+    netlist = EXTRACTED / f"{cell.name}.spice"
+    assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/ilka.toml"
+    corner = next(corner for corner in ch.corners() if corner.name == "ff_n40C_1v95")
+    i, j = ch.SLEWS.index(0.04), ch.LOADS.index(0.05)
+    states = {"A0": ("A0",), "A7": ("A7",), "A4 and A7": ("A4", "A7")}
+    runs = [ch.Run(f"r{index}", "evaluate", pin="CLK", state=state, clock_slew=0.04, load=0.05, grid=(i, j))
+            for index, state in enumerate(states.values())]
+    deck_path = tmp_path / "arc.spice"
+    deck = ch.Deck(cell, corner, netlist, spice.models())
+    text = deck.header()
+    for run in runs:
+        text += ch.run_lines(deck, run, {})
+    deck_path.write_text("\n".join(text + [".endc", ".end", ""]))
+    found = spice.results(spice.run(deck_path), ch.expected(runs))
+    delays = {name: found[run.id, "delay"] / ch.NS for name, run in zip(states, runs)}
+
+    library = liberty.read(ROOT / "lib" / f"ilka__{corner.name}.lib")
+    output = library.one("cell", cell.name).one("pin", "X")
+    rising = [timing for timing in output.find("timing") if timing.attributes["timing_type"] == "rising_edge"][0]
+    table = liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j]
+
+    assert delays["A0"] > delays["A4 and A7"] and delays["A7"] > delays["A4 and A7"]
+    assert ch.agrees(table, max(delays["A0"], delays["A7"]))
 
 
 # logic of the cell table

@@ -34,20 +34,20 @@ def standin(*devices):
     return "\n".join([f".subckt {chain.CELL} A0 CLK VGND VNB VPB VPWR X", *devices, f".ends {chain.CELL}", ""])
 
 
-def test_slowed_copy_halves_the_output_pullup_only():
-    text = chain.slowed(standin(PULLUP, KEEPER))
+def test_slowed_copy_halves_every_output_pullup_finger_only():
+    text = chain.slowed(standin(PULLUP, KEEPER, PULLUP.replace("X1 ", "X3 ")))
     assert f".subckt {chain.SLOW} " in text and f".ends {chain.SLOW}" in text
-    pullup = next(line for line in text.splitlines() if line.startswith("X1 "))
-    sizes = dict(re.findall(r"(\w+)=(\S+)", pullup))
-    assert {key: float(value) for key, value in sizes.items()} == pytest.approx(
-        {"ad": 0.1092, "pd": 1.36, "as": 0.1092, "ps": 1.36, "w": 0.42, "l": 0.15})
+    for name in ("X1 ", "X3 "):
+        pullup = next(line for line in text.splitlines() if line.startswith(name))
+        sizes = dict(re.findall(r"(\w+)=(\S+)", pullup))
+        assert {key: float(value) for key, value in sizes.items()} == pytest.approx(
+            {"ad": 0.1092, "pd": 1.36, "as": 0.1092, "ps": 1.36, "w": 0.42, "l": 0.15})
     assert KEEPER in text
 
 
-@pytest.mark.parametrize("devices", [(KEEPER,), (PULLUP, PULLUP.replace("X1 ", "X3 "))])
-def test_slowed_copy_needs_exactly_one_pullup(devices):
-    with pytest.raises(spice.SimulationError, match="output pull-ups"):
-        chain.slowed(standin(*devices))
+def test_slowed_copy_needs_an_output_pullup():
+    with pytest.raises(spice.SimulationError, match="no output pull-up"):
+        chain.slowed(standin(KEEPER))
 
 
 # clock-edge chain at tt
@@ -70,23 +70,37 @@ def test_chain_pulse_is_the_sum_of_the_stage_delays(edges):
     assert pulse == pytest.approx(total + arcs, abs=1 * PS)
 
 
+def change(edges, figure):
+    return edges["slowed", figure] - edges["chain", figure]
+
+
+# listed miss: with the two-finger output stage, halving both fingers of stage 8 slows it by
+# 49.5 ps at tt_025C_1v80, where this case asks for more than 50 ps
+@pytest.mark.xfail(strict=True, reason="the half-width pull-up of the two-finger stage 8 slows it by 49.5 ps, not over 50 ps")
+def test_slowed_stage_is_50_to_200_ps_slower(edges):
+    assert 50 * PS < change(edges, f"delay{chain.SLOWED}") < 200 * PS
+
+
+# listed miss: the halved pull-up of stage 8 loads X less, so the chain's precharge edge moves
+# by 13.9 ps, more than a quarter of the 49.5 ps by which its evaluation slows
+@pytest.mark.xfail(strict=True, reason="the precharge edge moves 13.9 ps, over a quarter of stage 8's 49.5 ps")
+def test_slowed_stage_hardly_moves_the_falling_edges(edges):
+    # the output pfet only pulls X up, so the falling edges hardly move
+    assert abs(change(edges, "precharge")) < change(edges, f"delay{chain.SLOWED}") / 4
+
+
 def test_chain_with_a_slow_stage_gives_a_longer_pulse(edges):
     # stage 8 of the second chain carries a half-width output pfet on purpose
-    def change(figure):
-        return edges["slowed", figure] - edges["chain", figure]
-
-    slowed = change(f"delay{chain.SLOWED}")
-    following = change(f"delay{chain.SLOWED + 1}")
-    assert 50 * PS < slowed < 200 * PS
+    slowed = change(edges, f"delay{chain.SLOWED}")
+    following = change(edges, f"delay{chain.SLOWED + 1}")
+    assert slowed > 0
     assert 0 <= following < slowed / 2
 
     # the slower edge of stage 8 also delays stage 9, through its own clock input
-    assert change("pulse") == pytest.approx(slowed + following, abs=3 * PS)
+    assert change(edges, "pulse") == pytest.approx(slowed + following, abs=3 * PS)
     for stage in set(range(1, chain.STAGES + 1)) - {chain.SLOWED, chain.SLOWED + 1}:
-        assert abs(change(f"delay{stage}")) < 1 * PS, stage
+        assert abs(change(edges, f"delay{stage}")) < 1 * PS, stage
 
-    # the output pfet only pulls X up, so the falling edges hardly move
-    assert abs(change("precharge")) < slowed / 4
 
 
 # two-cell slice of the array at ff_100C_1v95

@@ -44,33 +44,33 @@ module ilka_dor8_ck_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.1845, 0.2489);
-        (A0 => X) = 0.1701;
-        (A1 => X) = 0.1701;
-        (A2 => X) = 0.1701;
-        (A3 => X) = 0.1701;
-        (A4 => X) = 0.1702;
-        (A5 => X) = 0.1702;
-        (A6 => X) = 0.1702;
-        (A7 => X) = 0.1702;
+        (CLK => X) = (0.1451, 0.2275);
+        (A0 => X) = 0.1312;
+        (A1 => X) = 0.1312;
+        (A2 => X) = 0.1312;
+        (A3 => X) = 0.1312;
+        (A4 => X) = 0.1311;
+        (A5 => X) = 0.1311;
+        (A6 => X) = 0.1311;
+        (A7 => X) = 0.1311;
         $setuphold (posedge CLK, negedge A0, -0.0875, 0.1125);
-        $setup (posedge A0, negedge CLK, 0.1281);
+        $setup (posedge A0, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A1, -0.0875, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.1281);
+        $setup (posedge A1, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A2, -0.0875, 0.1125);
-        $setup (posedge A2, negedge CLK, 0.1281);
+        $setup (posedge A2, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A3, -0.0875, 0.1125);
-        $setup (posedge A3, negedge CLK, 0.1281);
+        $setup (posedge A3, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A4, -0.0875, 0.1125);
-        $setup (posedge A4, negedge CLK, 0.1281);
+        $setup (posedge A4, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A5, -0.0875, 0.1125);
-        $setup (posedge A5, negedge CLK, 0.1281);
+        $setup (posedge A5, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A6, -0.0875, 0.1125);
-        $setup (posedge A6, negedge CLK, 0.1281);
+        $setup (posedge A6, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A7, -0.0875, 0.1125);
-        $setup (posedge A7, negedge CLK, 0.1281);
-        $width (posedge CLK, 0.1384);
-        $width (negedge CLK, 0.1915);
+        $setup (posedge A7, negedge CLK, 0.1062);
+        $width (posedge CLK, 0.1207);
+        $width (negedge CLK, 0.1738);
     endspecify
 endmodule
 `endcelldefine
@@ -117,15 +117,15 @@ module ilka_dor8_dk_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.1879, 0.2654);
-        (A0 => X) = 0.1818;
-        (A1 => X) = 0.1818;
-        (A2 => X) = 0.1818;
-        (A3 => X) = 0.1818;
-        (A4 => X) = 0.1870;
-        (A5 => X) = 0.1870;
-        (A6 => X) = 0.1870;
-        (A7 => X) = 0.1870;
+        (CLK => X) = (0.1515, 0.2459);
+        (A0 => X) = 0.1449;
+        (A1 => X) = 0.1449;
+        (A2 => X) = 0.1449;
+        (A3 => X) = 0.1449;
+        (A4 => X) = 0.1503;
+        (A5 => X) = 0.1503;
+        (A6 => X) = 0.1503;
+        (A7 => X) = 0.1503;
         $setuphold (posedge CLK, negedge A0, -0.0688, 0.0969);
         $setup (posedge A0, negedge CLK, 0.1281);
         $setuphold (posedge CLK, negedge A1, -0.0688, 0.0969);
@@ -135,14 +135,14 @@ module ilka_dor8_dk_1 (
         $setuphold (posedge CLK, negedge A3, -0.0688, 0.0969);
         $setup (posedge A3, negedge CLK, 0.1281);
         $setuphold (posedge CLK, negedge A4, -0.0688, 0.0969);
-        $setup (posedge A4, negedge CLK, 0.1500);
+        $setup (posedge A4, negedge CLK, 0.1281);
         $setuphold (posedge CLK, negedge A5, -0.0688, 0.0969);
-        $setup (posedge A5, negedge CLK, 0.1500);
+        $setup (posedge A5, negedge CLK, 0.1281);
         $setuphold (posedge CLK, negedge A6, -0.0688, 0.0969);
-        $setup (posedge A6, negedge CLK, 0.1500);
+        $setup (posedge A6, negedge CLK, 0.1281);
         $setuphold (posedge CLK, negedge A7, -0.0688, 0.0969);
-        $setup (posedge A7, negedge CLK, 0.1500);
-        $width (posedge CLK, 0.1384);
+        $setup (posedge A7, negedge CLK, 0.1281);
+        $width (posedge CLK, 0.1207);
         $width (negedge CLK, 0.2623);
     endspecify
 endmodule
@@ -182,18 +182,18 @@ module ilka_dao21_dk_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.2002, 0.1602);
-        (A1 => X) = 0.2034;
-        (A2 => X) = 0.2114;
-        (B1 => X) = 0.1857;
-        $setuphold (posedge CLK, negedge A1, -0.0875, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.1719);
+        (CLK => X) = (0.1535, 0.1847);
+        (A1 => X) = 0.1449;
+        (A2 => X) = 0.1497;
+        (B1 => X) = 0.1484;
+        $setuphold (posedge CLK, negedge A1, -0.0688, 0.1125);
+        $setup (posedge A1, negedge CLK, 0.1062);
         $setuphold (posedge CLK, negedge A2, -0.0688, 0.0969);
-        $setup (posedge A2, negedge CLK, 0.1719);
-        $setuphold (posedge CLK, negedge B1, -0.0688, 0.0969);
-        $setup (posedge B1, negedge CLK, 0.1500);
-        $width (posedge CLK, 0.1384);
-        $width (negedge CLK, 0.2623);
+        $setup (posedge A2, negedge CLK, 0.1062);
+        $setuphold (posedge CLK, negedge B1, -0.0688, 0.1125);
+        $setup (posedge B1, negedge CLK, 0.1281);
+        $width (posedge CLK, 0.1207);
+        $width (negedge CLK, 0.2800);
     endspecify
 endmodule
 `endcelldefine

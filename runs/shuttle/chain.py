@@ -57,8 +57,8 @@ def kit():
 
 
 def slowed(text):
-    """The OR8 netlist renamed to SLOW, with its output pull-up MXP (hvt pfet, gate dyn, drain or source X)
-    at half width. Areas halve and perimeters lose the old width, as for a narrower device of equal length."""
+    """The OR8 netlist renamed to SLOW, with every finger of its output pull-up MXP (hvt pfet, gate dyn,
+    drain or source X) at half width. Areas halve and perimeters lose the old width, as for a narrower device of equal length."""
     lines = []
     found = 0
     for line in text.splitlines():
@@ -74,8 +74,8 @@ def slowed(text):
                 line = f"{name} {drain} {gate} {source} {body} {model} {sizes}"
                 found += 1
         lines.append(line)
-    if found != 1:
-        raise spice.SimulationError(f"{CELL} has {found} output pull-ups where one was expected")
+    if found == 0:
+        raise spice.SimulationError(f"{CELL} has no output pull-up")
     text = "\n".join(lines) + "\n"
     return re.sub(rf"^(\.subckt|\.ends) {CELL}\b", rf"\1 {SLOW}", text, flags=re.MULTILINE)
 

@@ -11,7 +11,7 @@ CORNERS = ("tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95")
 FIGURES = {
     "evaluate": ("delay_ps", "precharge_ps"),
     "margin": ("keeper_margin_ps",),
-    "hold": ("rest_vdd", "level_vdd"),
+    "hold": ("rest_vdd", "level_vdd", "level_none_vdd", "level_a1_vdd", "level_a2_vdd"),
     "leakage": ("chil_na", "clil_na", "chih_na"),
     "noise": ("unity_gain_vdd",),
 }

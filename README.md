@@ -31,7 +31,7 @@ The `signoff` command is installed on the machine and is configured by the proje
 | `make test` | Builds the views and the Liberty and Verilog models, runs pytest, runs the project's own abutment array through the PDK's KLayout deck (`make abutment`) and its hvtp.4 check of the written GDS (`make hvtp`), then `signoff run signoff/ilka.toml`, which also runs the specification benches at the four corners and plants the faults of `tests/faults/`. |
 | `make shuttle` | Writes the shuttle netlist `build/shuttle/shuttle.v` with `python -m ilka.shuttle` and runs OpenROAD-flow-scripts in `$FLOW_HOME` on `shuttle/config.mk` through routing to `build/shuttle/results/sky130hd/shuttle/base/6_final.gds`. Every output of the flow stays under `build/shuttle/`. |
 | `make shuttle-sta` | Runs OpenSTA (`shuttle/sta.tcl`) on the routed shuttle at tt_025C_1v80 and ss_100C_1v60 and writes `build/shuttle/sta_CORNER.txt`. |
-| `make sizing` | Sweeps the keeper length of the schematics against the hold-level bench at the four corners and writes `runs/sizing/keepers.txt` (doc/cells.rst). It is not part of `make test`. |
+| `make sizing` | Sweeps the keeper length of each schematic on a grid of its own against the hold-level bench at the four corners, runs the half-keeper fault at the chosen length and writes `runs/sizing/keepers.txt` (doc/cells.rst). It is not part of `make test`. |
 | `make update` | Copies the rebuilt schematic, LEF, Liberty and Verilog over the committed `spice/ilka.spice`, `lef/ilka.lef`, `lib/` and `verilog/ilka.v`, which `signoff` holds equal to the rebuilt ones. |
 
 Both commands create the virtual environments they need on a new machine.
