@@ -148,7 +148,7 @@ Each row of the specification is measured by a plain ngspice deck in ``benches/`
 Results
 -------
 
-The table gives the figures of the spec runs of ``signoff run`` (``make test`` on eight cores before the commit, ``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
+The table gives the figures of the spec runs of ``signoff run`` (``.ci/run`` on a clean clone of commit 50c61f4 on eight cores, ``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
 
 .. list-table::
    :header-rows: 1

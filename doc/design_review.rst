@@ -151,12 +151,12 @@ A review of the skewed output stage, the keepers sized again and the Liberty mod
      - With keepers sized to 5% spare (0.3675 VDD at ff_100C_1v95), the half-keeper fault, which lowers the level by about 0.0176 VDD, leaves ilka_dor8_dk_1 at 0.3499 VDD, one bench step of VDD/1024 from passing.
      - medium
      - Each cell's keeper length is swept on a grid fine enough for at most 2.5% spare, and ``make sizing`` stops beyond it. The fault's margin under the row is written with each sizing and is a listed miss under two bench steps.
-     - ``runs/sizing/keepers.txt`` (``make sizing``): 0.7%, 0.2% and 0.5% to spare on the schematics of ilka_dor8_ck_1, ilka_dor8_dk_1 and ilka_dao21_dk_1 as drawn, and the fault at 0.3320 VDD, 18.4 bench steps under the row. ``tests/test_sizing.py`` at 0.35875 and 0.35876 VDD and at 2 and 1.99 steps. In signoff's fault run the faulted cell prints 0.3320 VDD at ff_100C_1v95, but its 0.42/0.43 um keeper stops ngspice at ss_100C_1v60, so the fault stands on the pending list.
+     - ``runs/sizing/keepers.txt`` (``make sizing``): 0.7%, 0.2% and 0.5% to spare on the schematics of ilka_dor8_ck_1, ilka_dor8_dk_1 and ilka_dao21_dk_1 as drawn, and the fault at 0.3320 VDD, 18.4 bench steps under the row. ``tests/test_sizing.py`` at 0.35875 and 0.35876 VDD and at 2 and 1.99 steps. In the fault run of ``.ci/run`` on a clean clone of commit 50c61f4 the faulted cell prints 0.3320 VDD at ff_100C_1v95, but its 0.42/0.43 um keeper stops ngspice at ss_100C_1v60, so the fault stands on the pending list.
    * - E3.1
      - The hold bench put every input of a cell on one DC source, which for an AO21 is not its weakest false state. On the extracted ilka_dao21_dk_1 at ff_100C_1v95 the level was 0.455 VDD with all inputs on one source and 0.429 VDD with A1 at VDD. The outer keeper gated by A1 instead of clkbd kept the one-source level at 0.362 VDD and fell to 0.112 VDD with A1 high.
      - medium
      - ``benches/hold.sp`` runs one instance for each state of static-high inputs in which the function is false (for the AO21: none high, A1 high, A2 high), prints each, and prints the least as ``level_vdd``. ``tests/faults/outer_a1.patch`` plants the surviving fault.
-     - ``tests/test_benches.py`` with an AO21 stand-in whose A1-high state, and in a second case its A2-high state, is the weakest. ``tests/faults/outer_a1.patch`` fails the row at every corner in signoff's fault run: 0.092 VDD with A1 high at ff_100C_1v95. With the 0.42 um keepers of the redrawn cell the one-source state also falls, to 0.317 VDD.
+     - ``tests/test_benches.py`` with an AO21 stand-in whose A1-high state, and in a second case its A2-high state, is the weakest. ``tests/faults/outer_a1.patch`` fails the row at every corner in the fault run of ``.ci/run`` on a clean clone of commit 50c61f4: 0.092 VDD with A1 high at ff_100C_1v95. With the 0.42 um keepers of the redrawn cell the one-source state also falls, to 0.317 VDD.
    * - E3.2
      - When a path's measurement failed, the evaluate bench kept the greatest of the other paths, so a cell with the A2 device removed printed 248.3 ps at ss_100C_1v60.
      - medium

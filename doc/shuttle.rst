@@ -37,7 +37,7 @@ Constraints
 Results
 -------
 
-The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table and the chain and array figures come from ``make test`` and ``make shuttle-sta`` on eight cores, and from ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), on the sources of the skewed output stage (``make test`` on eight cores before the commit). ``signoff run`` passes the routed check on those sources: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
+The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table and the chain and array figures come from ``make shuttle-sta`` and ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), run on eight cores on the sources of commit 50c61f4. ``.ci/run`` on a clean clone of that commit passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
 
 .. list-table::
    :header-rows: 1

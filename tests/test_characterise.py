@@ -107,20 +107,27 @@ def test_energy_of_a_capacitor_charged_from_the_supply(tmp_path):
     assert energy == pytest.approx(3e-15 * CORNER.vdd ** 2 / ch.PF, rel=0.02)
 
 
-def test_bisection_against_a_direct_sweep(tmp_path):
-    cell = CELLS["ilka_dor8_ck_1"]
+def extracted_deck(cell, corner):
     netlist = EXTRACTED / f"{cell.name}.spice"
     assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/ilka.toml"
-    corner = ch.corners()[0]
-    runs = [ch.Run("r0", "setup", pin="A0", clock_slew=0.04, input_slew=0.04, grid=(0, 0)),
-            ch.Run("r1", "pulse_high", state=("A0",), clock_slew=0.04, input_slew=0.04, grid=(0,))]
-    deck_path = tmp_path / "sweep.spice"
-    deck = ch.Deck(cell, corner, netlist, spice.models())
+    return ch.Deck(cell, corner, netlist, spice.models())
+
+
+def run_extracted(deck, runs, path):
     text = deck.header()
     for run in runs:
         text += ch.run_lines(deck, run, {})
-    deck_path.write_text("\n".join(text + [".endc", ".end", ""]))
-    bisected = spice.results(spice.run(deck_path), ch.expected(runs))
+    path.write_text("\n".join(text + [".endc", ".end", ""]))
+    return spice.results(spice.run(path), ch.expected(runs))
+
+
+def test_bisection_against_a_direct_sweep(tmp_path):
+    cell = CELLS["ilka_dor8_ck_1"]
+    deck = extracted_deck(cell, ch.corners()[0])
+    runs = [ch.Run("r0", "setup", pin="A0", clock_slew=0.04, input_slew=0.04, grid=(0, 0)),
+            ch.Run("r1", "pulse_high", state=("A0",), clock_slew=0.04, input_slew=0.04, grid=(0,))]
+    deck_path = tmp_path / "sweep.spice"
+    bisected = run_extracted(deck, runs, deck_path)
 
     # the sweep, 2 ps apart over the last bisection step and beyond
     text = deck.header()
@@ -154,20 +161,12 @@ def test_clock_arc_is_the_slowest_single_path(tmp_path):
     """Stands in for signoff's arcs item of ilka_dor8_ck_1 at ff_n40C_1v95, 40 ps and 50 fF, where
     signoff takes two high inputs as the slowest side state."""
     cell = CELLS["ilka_dor8_ck_1"]
-    netlist = EXTRACTED / f"{cell.name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/ilka.toml"
     corner = next(corner for corner in ch.corners() if corner.name == "ff_n40C_1v95")
     i, j = ch.SLEWS.index(0.04), ch.LOADS.index(0.05)
     states = {"A0": ("A0",), "A7": ("A7",), "A4 and A7": ("A4", "A7")}
     runs = [ch.Run(f"r{index}", "evaluate", pin="CLK", state=state, clock_slew=0.04, load=0.05, grid=(i, j))
             for index, state in enumerate(states.values())]
-    deck_path = tmp_path / "arc.spice"
-    deck = ch.Deck(cell, corner, netlist, spice.models())
-    text = deck.header()
-    for run in runs:
-        text += ch.run_lines(deck, run, {})
-    deck_path.write_text("\n".join(text + [".endc", ".end", ""]))
-    found = spice.results(spice.run(deck_path), ch.expected(runs))
+    found = run_extracted(extracted_deck(cell, corner), runs, tmp_path / "arc.spice")
     delays = {name: found[run.id, "delay"] / ch.NS for name, run in zip(states, runs)}
 
     library = liberty.read(ROOT / "lib" / f"ilka__{corner.name}.lib")
