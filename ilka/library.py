@@ -110,9 +110,10 @@ def _footer_and_precharge(halves, fingers):
 
 # keeper width and length, (um, um), from the sweep of make sizing: the weakest that hold X low
 # at 0.35 VDD on the least state of every corner. The AO21's is one grid step shorter than the
-# sweep's choice, because its extracted layout held to 0.3496 VDD at 1.15 um. A dk cell weakens only the outer keeper MK1,
-# because the gate of MK2 loads X, and MK2 takes MK1's width. ilka_dor8_dk_1 keeps 0.84 um so
-# that the half-width fault is still a legal device. The hs keeper is not sized.
+# sweep's choice, because its extracted layout held to 0.3496 VDD at 1.15 um. A dk cell weakens
+# only the outer keeper MK1, because the gate of MK2 loads X, and MK2 takes MK1's width.
+# ilka_dor8_dk_1 keeps 0.84 um so that the half-width fault is still a legal device. The hs
+# keeper is not sized.
 KEEPER = {
     "or8": {"ck": (0.42, 0.34), "dk": (0.84, 0.43), "hs": (0.42, 0.15)},
     "ao21": {"ck": (0.42, 0.34), "dk": (0.42, 1.12)},

@@ -14,10 +14,6 @@ CELLS = ("ilka_dor8_ck_1", "ilka_dor8_dk_1", "ilka_dao21_dk_1")
 # the dk cells weaken the outer keeper only, because the gate of the inner one loads X
 KEEPERS = ("xMK", "xMK1")
 
-# each cell's keeper is swept on a list of its own. The AO21's pull-down conducts far less at a
-# DC input level than the OR8's and asks for a much longer keeper, and a 0.42 um keeper leaves
-# out lengths at which the kit's ss model stops ngspice (doc/cells.rst, Sizing).
-
 # the specification's hold-level row, and the spare that the sizing rule allows at ff_100C_1v95
 HOLD_LEVEL = 0.35
 SPARE = 0.025
@@ -220,6 +216,9 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
     args = parser.parse_args(argv)
 
+    # each cell's keeper is swept on a list of its own. The AO21's pull-down conducts far less at
+    # a DC input level than the OR8's and asks for a much longer keeper, and a 0.42 um keeper
+    # leaves out lengths at which the kit's ss model stops ngspice (doc/cells.rst, Sizing).
     lists = [getattr(args, cell) for cell in CELLS]
     if len({len(lengths) for lengths in lists}) != 1:
         parser.error("give each cell as many keeper lengths as every other")
