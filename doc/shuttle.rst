@@ -37,7 +37,7 @@ Constraints
 Results
 -------
 
-The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table and the chain and array figures come from ``make shuttle-sta`` and ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), run on eight cores on the sources of commit 50c61f4. ``.ci/run`` on a clean clone of that commit passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
+The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table comes from ``make shuttle-sta`` on four cores, on a block placed and routed from the sources of the commit that takes the Liberty constraints over the load range of X. The chain and array figures come from ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), run on eight cores on the sources of commit 50c61f4. ``.ci/run`` on a clean clone of that commit passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
 
 .. list-table::
    :header-rows: 1
@@ -60,17 +60,17 @@ The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb
      - tt_025C_1v80
      - ss_100C_1v60
    * - worst setup slack, worst hold slack
-     - 3.31, 0.43
-     - 2.31, 0.08
+     - 3.19, 0.41
+     - 2.15, 0.07
    * - evaluation window of the late-input chains, slack (ck, dk)
-     - 3.51, 3.31
-     - 2.61, 2.31
+     - 3.38, 3.19
+     - 2.45, 2.15
    * - stage-16 CLK pulse of the ck chain, high and low
      - 7.23, 4.77
      - 7.33, 4.66
    * - stage-16 CLK pulse of the dk chain, high and low
-     - 7.39, 4.61
-     - 7.57, 4.40
+     - 7.39, 4.60
+     - 7.57, 4.41
 
 Every pulse-width check of stage 16 is met. The low phase is the one that shortens along a chain, because the precharge delays add up to more than the evaluation delays. Every ILKA CLK pin has a clock, and the only CLK pins without one are the 18 ring-divider flip-flops.
 

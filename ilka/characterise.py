@@ -19,6 +19,11 @@ LIMITS = ROOT / "signoff" / "ilka.limits.toml"
 SLEWS = (0.01, 0.04, 0.15, 0.5, 1.5)
 LOADS = (0.0005, 0.002, 0.006, 0.018, 0.05)
 CONSTRAINT_SLEWS = (0.04, 0.5)
+
+# the greatest load on X that the Liberty allows; every constraint and pulse width is taken
+# at both ends of the allowed range and the larger value is kept
+MAX_CAPACITANCE = LOADS[3]
+CONSTRAINT_LOADS = (LOADS[0], MAX_CAPACITANCE)
 GRID_CORNERS = ((0, 0), (0, len(LOADS) - 1), (len(SLEWS) - 1, 0), (len(SLEWS) - 1, len(LOADS) - 1))
 
 # the kit's thresholds
@@ -113,6 +118,16 @@ def paths(cell):
     return found
 
 
+def one_path_states(cell):
+    """Sets of high inputs under which exactly one discharge path conducts, side inputs included."""
+    found = []
+    for size in range(1, len(cell.inputs) + 1):
+        for high in itertools.combinations(cell.inputs, size):
+            if sum(set(path) <= set(high) for path in paths(cell)) == 1:
+                found.append(high)
+    return found
+
+
 def side_states(cell, pin):
     """Levels of the other inputs under which a rise of pin raises X."""
     others = [name for name in cell.inputs if name != pin]
@@ -203,18 +218,18 @@ def first_plan(cell):
     plan = Plan(cell)
     leaders = [group[0] for group in groups(cell)]
     followers = [pin for group in groups(cell) for pin in group[1:]]
-    clock_paths = [path for path in paths(cell) if len(path) > 1 or path[0] in leaders]
-    spot_paths = [path for path in paths(cell) if path not in clock_paths]
+    clock_states = clock_table_states(cell)
+    spot_states = [state for state in one_path_states(cell) if state not in clock_states]
     all_high = tuple(cell.inputs)
 
-    for path in clock_paths:
-        _table(plan, "evaluate", "CLK", path)
-        _table(plan, "precharge", "CLK", path)
-    if all_high not in clock_paths:
+    for state in clock_states:
+        _table(plan, "evaluate", "CLK", state)
+        _table(plan, "precharge", "CLK", state)
+    if all_high not in clock_states:
         _table(plan, "precharge", "CLK", all_high)
-    for path in spot_paths:
-        _table(plan, "evaluate", "CLK", path, GRID_CORNERS)
-        _table(plan, "precharge", "CLK", path, GRID_CORNERS)
+    for state in spot_states:
+        _table(plan, "evaluate", "CLK", state, GRID_CORNERS)
+        _table(plan, "precharge", "CLK", state, GRID_CORNERS)
 
     for pin in leaders:
         first, *others = side_states(cell, pin)
@@ -226,10 +241,11 @@ def first_plan(cell):
         for state in side_states(cell, pin):
             _table(plan, "late", pin, state, GRID_CORNERS)
 
-    # pulse widths with the first path, which is one input of the lower band
     for kind in PULSES:
-        for i, clock in enumerate(CONSTRAINT_SLEWS):
-            plan.add(kind, state=paths(cell)[0], clock_slew=clock, input_slew=clock, grid=(i,))
+        for state in clock_states:
+            for i, clock in enumerate(CONSTRAINT_SLEWS):
+                for load in CONSTRAINT_LOADS:
+                    plan.add(kind, state=state, clock_slew=clock, input_slew=clock, load=load, grid=(i,))
 
     for pin in (*cell.inputs, "CLK"):
         slews = SLEWS if pin == "CLK" else (PIN_SLEW,)
@@ -239,7 +255,7 @@ def first_plan(cell):
         plan.add("leakage", pin=state, state=_leakage_inputs(cell, state))
 
     # constraints of the other side states and inputs, tried at the leader's value
-    bisections = [run for run in plan.runs if run.kind in CONSTRAINTS and run.grid == (0, 0)]
+    bisections = [run for run in plan.runs if run.kind in CONSTRAINTS]
     for group in groups(cell):
         leader = group[0]
         for pin in group:
@@ -248,8 +264,16 @@ def first_plan(cell):
                 for run in bisections:
                     if run.pin == leader:
                         plan.add("check", pin=pin, state=state, reference=run.id, clock_slew=run.clock_slew,
-                                 input_slew=run.input_slew, grid=("check", run.kind))
+                                 input_slew=run.input_slew, load=run.load, grid=("check", run.kind))
     return plan
+
+
+def clock_table_states(cell):
+    """States with whole clock-arc tables: the path of each group's first input, every series
+    stack, and every state whose side inputs join a conducting path."""
+    leaders = [group[0] for group in groups(cell)]
+    return [state for state in one_path_states(cell)
+            if len(state) > 1 or state[0] in leaders]
 
 
 def _table(plan, kind, pin, state, points=None):
@@ -265,7 +289,9 @@ def _constraints(plan, pin, state):
     for kind in CONSTRAINTS:
         for i, clock in enumerate(CONSTRAINT_SLEWS):
             for j, data in enumerate(CONSTRAINT_SLEWS):
-                plan.add(kind, pin=pin, state=tuple(state), clock_slew=clock, input_slew=data, grid=(i, j))
+                for load in CONSTRAINT_LOADS:
+                    plan.add(kind, pin=pin, state=tuple(state), clock_slew=clock, input_slew=data, load=load,
+                             grid=(i, j))
 
 
 def _leakage_inputs(cell, state):
@@ -506,7 +532,7 @@ def fixed_trial(deck, run, kind, value, name):
 
 
 # time given to the output to settle after the last edge of a trial, and to the first
-# evaluation of a precharge-time trial
+# evaluation of a precharge-time trial, at the least; a heavier load takes its output window
 SETTLE = 1.0 * NS
 EVALUATION = 0.8 * NS
 
@@ -519,17 +545,18 @@ def _trial(deck, run, kind):
     clock = ramp(run.clock_slew)
     data = ramp(run.input_slew)
     n = run.id
+    settle = max(SETTLE, window(run.load))
     lines = [f"let {n}_late = at", f"if {n}_late lt 0", f"let {n}_late = 0", "end",
              f"let {n}_early = 0 - at", f"if {n}_early lt 0", f"let {n}_early = 0", "end"]
 
-    def waves(load=LOADS[1], **extra):
-        return deck.set_waves({**_high(cell, run.state), **extra}, load, prefix=n)
+    def waves(**extra):
+        return deck.set_waves({**_high(cell, run.state), **extra}, run.load, prefix=n)
 
     if kind == "setup":
         # the input falls, its mid-point `at` before the clock's
         lines += [f"let {n}_clock = {START + data:.6g} + {n}_late",
                   f"let {n}_input = {n}_clock + {clock / 2 - data / 2:.6g} - at",
-                  f"let {n}_stop = {n}_clock + {clock + data + SETTLE:.6g} + {n}_early"]
+                  f"let {n}_stop = {n}_clock + {clock + data + settle:.6g} + {n}_early"]
         lines += waves(CLK=Wave(edges=(f"{n}_clock",), duration=clock),
                        **{run.pin: Wave(start_high=True, edges=(f"{n}_input",), duration=data)})
         lines += [f"tran 5p $&{n}_stop", f"meas tran {n}_pk max v(x) from=$&{n}_clock to=$&{n}_stop",
@@ -539,7 +566,7 @@ def _trial(deck, run, kind):
         # the input, high at the clock edge, falls `at` after it
         lines += [f"let {n}_clock = {START + data:.6g} + {n}_early",
                   f"let {n}_input = {n}_clock + {clock / 2 - data / 2:.6g} + at",
-                  f"let {n}_stop = {n}_clock + {clock + data + SETTLE:.6g} + {n}_late",
+                  f"let {n}_stop = {n}_clock + {clock + data + settle:.6g} + {n}_late",
                   f"let {n}_last = {n}_stop - {10 * PS:.6g}"]
         lines += waves(CLK=Wave(edges=(f"{n}_clock",), duration=clock),
                        **{run.pin: Wave(start_high=True, edges=(f"{n}_input",), duration=data)})
@@ -550,7 +577,7 @@ def _trial(deck, run, kind):
         # the input rises `at` before the clock falls and must still raise X to 90%
         lines += [f"let {n}_fall = {START + clock + data + 100 * PS:.6g} + {n}_late",
                   f"let {n}_input = {n}_fall + {clock / 2 - data / 2:.6g} - at",
-                  f"let {n}_stop = {n}_fall + {clock + SETTLE:.6g}"]
+                  f"let {n}_stop = {n}_fall + {clock + settle:.6g}"]
         lines += waves(CLK=Wave(edges=(START, f"{n}_fall"), duration=clock),
                        **{run.pin: Wave(edges=(f"{n}_input",), duration=data)})
         lines += [f"tran 5p $&{n}_stop", f"meas tran {n}_pk max v(x) from={START:.6g} to=$&{n}_stop",
@@ -558,7 +585,7 @@ def _trial(deck, run, kind):
 
     elif kind == "pulse_high":
         # a set-up input and a CLK high phase `at` long between mid-points
-        lines += [f"let {n}_fall = {START:.6g} + at", f"let {n}_stop = {n}_fall + {clock + SETTLE:.6g}"]
+        lines += [f"let {n}_fall = {START:.6g} + at", f"let {n}_stop = {n}_fall + {clock + settle:.6g}"]
         lines += waves(CLK=Wave(edges=(START, f"{n}_fall"), duration=clock))
         lines += [f"tran 5p $&{n}_stop", f"meas tran {n}_pk max v(x) from={START:.6g} to=$&{n}_stop",
                   f"if {n}_pk gt {v(HIGH_LEVEL)}", "let ok = 1", "else", "let ok = 0", "end"]
@@ -566,14 +593,14 @@ def _trial(deck, run, kind):
     elif kind == "pulse_low":
         # X high from a first evaluation, the inputs fall with CLK, and after a low phase
         # `at` long the second evaluation, with every input low, must keep X low
-        fall = START + clock + EVALUATION
+        fall = START + clock + max(EVALUATION, window(run.load))
         lines += [f"let {n}_rise = {fall:.6g} + at",
                   f"let {n}_middle = {n}_rise + {clock / 2:.6g}",
-                  f"let {n}_stop = {n}_rise + {clock + SETTLE:.6g}",
+                  f"let {n}_stop = {n}_rise + {clock + settle:.6g}",
                   f"let {n}_last = {n}_stop - {10 * PS:.6g}"]
         falling = {name: Wave(start_high=True, edges=(fall,), duration=clock) for name in run.state}
         lines += deck.set_waves({**falling, "CLK": Wave(edges=(START, fall, f"{n}_rise"), duration=clock)},
-                                LOADS[1], prefix=n)
+                                run.load, prefix=n)
         lines += [f"tran 5p $&{n}_stop",
                   f"meas tran {n}_dyn find v(xdut.dyn) at=$&{n}_middle",
                   f"meas tran {n}_end find v(x) at=$&{n}_last"]
@@ -629,6 +656,8 @@ class Results:
         self.corner = corner
         self.points = {}
         self.bisections = {}
+        self.by_load = {}
+        self.taken_at = {}
         self.checks = {}
         self.pins = {}
         self.leakage = {}
@@ -657,16 +686,19 @@ class Results:
                 self.points[key] = figure
             elif run.kind in PULSES and get("pass_hi") == 1 and get("pass_lo") == 1:
                 # the narrowest full-swing pulse is one ramp wide, as the kit's tables have it
-                self.bisections[run.kind, run.pin, run.state, run.grid] = bracket(run)[0] / NS
+                self._bisected(run, bracket(run)[0] / NS)
             elif run.kind in BRACKETS:
                 if get("pass_hi") != 1 or get("pass_lo") != 0:
                     low, high = (value / PS for value in bracket(run))
                     raise CharacterisationError(
                         f"{self._where(run)}: {run.kind} is not inside {low:g} to {high:g} ps "
                         f"(works at the upper end: {get('pass_hi'):g}, at the lower end: {get('pass_lo'):g})")
-                self.bisections[run.kind, run.pin, run.state, run.grid] = get("hi") / NS
+                self._bisected(run, get("hi") / NS)
             elif run.kind == "check":
-                self.checks[run.grid[1], run.pin, run.state] = (get("pass_hi") == 1, get("pass_lo") == 1)
+                # shared only where the leader's value works at every load and no load works short of it
+                works, short = get("pass_hi") == 1, get("pass_lo") == 1
+                before = self.checks.get((run.grid[1], run.pin, run.state), (True, False))
+                self.checks[run.grid[1], run.pin, run.state] = (before[0] and works, before[1] or short)
             elif run.kind == "pin":
                 span = spans(run)
                 leak = self._leak(run)
@@ -679,6 +711,16 @@ class Results:
             elif run.kind == "leakage":
                 self.leakage[run.pin] = vdd * get("current") * 1e9
                 self.leakage_inputs[run.pin] = run.state
+
+    def _bisected(self, run, value):
+        """Keep the greatest value over the loads, and the loads that gave it."""
+        key = (run.kind, run.pin, run.state, run.grid)
+        self.by_load.setdefault(key, {})[run.load] = value
+        if key not in self.bisections or value > self.bisections[key]:
+            self.bisections[key] = value
+            self.taken_at[key] = {run.load}
+        elif value == self.bisections[key]:
+            self.taken_at[key].add(run.load)
 
     def _leak(self, run):
         # leakage power of the resting states, once known; a few nW against pJ per edge
@@ -728,11 +770,18 @@ class Results:
                                                      if key[0] == kind and key[1] == source}))
 
     def pulse(self, kind):
+        """Per CLK slew, the greatest pulse width over the states."""
         found = [[value for key, value in self.bisections.items() if key[0] == kind and key[3] == (i,)]
                  for i in range(len(CONSTRAINT_SLEWS))]
-        if not all(len(values) == 1 for values in found):
-            raise CharacterisationError(f"{self.cell.name} at {self.corner.name}: {kind} is not one value a slew")
-        return [values[0] for values in found]
+        if not all(found):
+            raise CharacterisationError(f"{self.cell.name} at {self.corner.name}: no {kind} at some CLK slew")
+        return [max(values) for values in found]
+
+    def loads_taken(self, kind):
+        """Loads (pF) at which some value of one kind of constraint was greater than at the other
+        load; empty where every value is the same at both."""
+        return sorted({next(iter(loads)) for key, loads in self.taken_at.items()
+                       if key[0] == kind and len(loads) == 1})
 
     def constraint(self, kind, pin, states):
         """Per grid point, the greatest constraint over the states."""
@@ -774,10 +823,10 @@ def second_plan(cell, results, first):
     own = {}
     for kind in ("evaluate", "precharge"):
         full = results.full(kind, "CLK")
-        for path in paths(cell):
-            if path not in full and not covered(results, kind, "CLK", path, full):
-                _table(plan, kind, "CLK", path)
-                own[f"{kind} through {' '.join(path)}"] = {kind: True}
+        for state in one_path_states(cell):
+            if state not in full and not covered(results, kind, "CLK", state, full):
+                _table(plan, kind, "CLK", state)
+                own[f"{kind} with {' '.join(state)} high"] = {kind: True}
 
     for group in groups(cell):
         leader = group[0]
@@ -916,6 +965,13 @@ def main(argv=None):
         own = [pin for pin, flags in results.own.items() if any(flags.values())]
         lines.append(f"{name:<18} {corner.name:<14} {results.simulations:>10} {results.seconds:7.1f}  "
                      f"{', '.join(own) or '-'}")
+
+    # the loads at which some entry of each kind was the greater
+    lines += ["", f"{'cell':<18} {'corner':<14} constraints and pulse widths taken at (fF)"]
+    for (name, corner), results in done.items():
+        taken = [f"{kind} " + (" and ".join(f"{load * 1000:g}" for load in results.loads_taken(kind)) or "either")
+                 for kind in (*CONSTRAINTS, *PULSES)]
+        lines.append(f"{name:<18} {corner.name:<14} {', '.join(taken)}")
     lines.append(f"elapsed {time.monotonic() - begun:.1f} s with {args.jobs} processes")
     text = "\n".join(lines) + "\n"
     (target / "characterise.txt").write_text(text)

@@ -158,13 +158,13 @@ def test_bisection_against_a_direct_sweep(tmp_path):
 
 
 def test_clock_arc_is_the_slowest_single_path(tmp_path):
-    """Stands in for signoff's arcs item of ilka_dor8_ck_1 at ff_n40C_1v95, 40 ps and 50 fF, where
+    """Stands in for signoff's arcs item of ilka_dor8_ck_1 at ff_n40C_1v95, 40 ps and 18 fF, where
     signoff takes two high inputs as the slowest side state."""
     cell = CELLS["ilka_dor8_ck_1"]
     corner = next(corner for corner in ch.corners() if corner.name == "ff_n40C_1v95")
-    i, j = ch.SLEWS.index(0.04), ch.LOADS.index(0.05)
-    states = {"A0": ("A0",), "A7": ("A7",), "A4 and A7": ("A4", "A7")}
-    runs = [ch.Run(f"r{index}", "evaluate", pin="CLK", state=state, clock_slew=0.04, load=0.05, grid=(i, j))
+    i, j = ch.SLEWS.index(0.04), ch.LOADS.index(0.018)
+    states = {"A0": ("A0",), "A7": ("A7",), "A5 and A6": ("A5", "A6")}
+    runs = [ch.Run(f"r{index}", "evaluate", pin="CLK", state=state, clock_slew=0.04, load=0.018, grid=(i, j))
             for index, state in enumerate(states.values())]
     found = run_extracted(extracted_deck(cell, corner), runs, tmp_path / "arc.spice")
     delays = {name: found[run.id, "delay"] / ch.NS for name, run in zip(states, runs)}
@@ -174,7 +174,7 @@ def test_clock_arc_is_the_slowest_single_path(tmp_path):
     rising = [timing for timing in output.find("timing") if timing.attributes["timing_type"] == "rising_edge"][0]
     table = liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j]
 
-    assert delays["A0"] > delays["A4 and A7"] and delays["A7"] > delays["A4 and A7"]
+    assert delays["A0"] > delays["A5 and A6"] and delays["A7"] > delays["A5 and A6"]
     assert ch.agrees(table, max(delays["A0"], delays["A7"]))
 
 
@@ -189,6 +189,37 @@ def test_groups_and_paths():
     assert ch.side_states(ao21, "B1") == [(), ("A1",), ("A2",)]
     assert ch.side_states(ao21, "A1") == [("A2",)]
     assert ch.side_states(or8, "A5") == [()]
+
+
+def test_single_path_states_take_the_side_inputs():
+    or8 = CELLS["ilka_dor8_dk_1"]
+    ao21 = CELLS["ilka_dao21_dk_1"]
+    assert ch.one_path_states(or8) == [(pin,) for pin in or8.inputs]
+    assert ch.one_path_states(ao21) == [("B1",), ("A1", "A2"), ("A1", "B1"), ("A2", "B1")]
+    assert ch.clock_table_states(or8) == [("A0",), ("A4",)]
+    assert ch.clock_table_states(ao21) == ch.one_path_states(ao21)
+
+
+def test_constraints_and_pulse_widths_are_planned_at_both_ends_of_the_load_range():
+    plan = ch.first_plan(CELLS["ilka_dao21_dk_1"])
+    bisections = [run for run in plan.runs if run.kind in ch.BRACKETS]
+    assert {run.load for run in bisections} == set(ch.CONSTRAINT_LOADS)
+    assert ch.CONSTRAINT_LOADS == (min(ch.LOADS), ch.MAX_CAPACITANCE)
+    pulses = {run.state for run in bisections if run.kind in ch.PULSES}
+    assert pulses == set(ch.one_path_states(CELLS["ilka_dao21_dk_1"]))
+    checks = [run for run in ch.first_plan(CELLS["ilka_dor8_ck_1"]).runs if run.kind == "check"]
+    assert {run.load for run in checks} == set(ch.CONSTRAINT_LOADS)
+
+    # each follower at every constraint point of its leader
+    points = len(ch.CONSTRAINTS) * len(ch.CONSTRAINT_SLEWS) ** 2 * len(ch.CONSTRAINT_LOADS)
+    assert len([run for run in checks if run.pin == "A5"]) == points
+
+
+def test_a_trial_runs_at_its_own_load():
+    deck = ch.Deck(CELLS["ilka_dor8_ck_1"], CORNER, "netlist.spice", "models.lib")
+    for load in ch.CONSTRAINT_LOADS:
+        run = ch.Run("r0", "hold", pin="A0", load=load)
+        assert f"alter cload = {load * ch.PF:.6g}" in ch.fixed_trial(deck, run, "hold", "1e-10", "ok")
 
 
 # picks of the worst
@@ -213,6 +244,52 @@ def test_constraint_takes_the_greatest_over_side_states(order):
             for j in range(2):
                 results.bisections["setup", "B1", state, (i, j)] = value
     assert results.constraint("setup", "B1", [(), ("A1",)]) == [[0.08, 0.08], [0.08, 0.08]]
+
+
+@pytest.mark.parametrize("order", [(0.05, 0.08), (0.08, 0.05)])
+def test_a_bisection_keeps_the_greater_load_value_in_either_order(order):
+    results = ch.Results(CELLS["ilka_dor8_ck_1"], CORNER)
+    for number, (load, value) in enumerate(zip(ch.CONSTRAINT_LOADS, order)):
+        run = ch.Run(f"r{number}", "hold", pin="A0", load=load, grid=(0, 0))
+        results.add([run], {(run.id, "lo"): 0.0, (run.id, "hi"): value * ch.NS,
+                            (run.id, "pass_hi"): 1.0, (run.id, "pass_lo"): 0.0})
+    key = ("hold", "A0", (), (0, 0))
+    assert results.bisections[key] == pytest.approx(0.08)
+    assert results.loads_taken("hold") == [ch.CONSTRAINT_LOADS[order.index(0.08)]]
+
+
+def test_a_tie_names_no_load():
+    results = ch.Results(CELLS["ilka_dor8_ck_1"], CORNER)
+    for number, load in enumerate(ch.CONSTRAINT_LOADS):
+        run = ch.Run(f"r{number}", "pulse_low", state=("A0",), load=load, grid=(0,))
+        results.add([run], {(run.id, "lo"): 0.0, (run.id, "hi"): 0.3 * ch.NS,
+                            (run.id, "pass_hi"): 1.0, (run.id, "pass_lo"): 0.0})
+    assert results.loads_taken("pulse_low") == []
+
+
+@pytest.mark.parametrize("outcomes", [((1, 0), (0, 0)), ((0, 0), (1, 0)), ((1, 0), (1, 1)), ((1, 1), (1, 0))])
+def test_a_follower_shares_only_when_every_load_agrees(outcomes):
+    results = ch.Results(CELLS["ilka_dor8_ck_1"], CORNER)
+    for number, (load, (works, short)) in enumerate(zip(ch.CONSTRAINT_LOADS, outcomes)):
+        run = ch.Run(f"r{number}", "check", pin="A1", load=load, grid=("check", "setup"))
+        results.add([run], {(run.id, "pass_hi"): float(works), (run.id, "pass_lo"): float(short)})
+    assert results.checks["setup", "A1", ()] != (True, False)
+
+
+@pytest.mark.parametrize("order", [(0.3, 0.4), (0.4, 0.3)])
+def test_pulse_width_takes_the_greatest_over_states_in_either_order(order):
+    results = ch.Results(CELLS["ilka_dao21_dk_1"], CORNER)
+    for state, value in zip((("B1",), ("A1", "A2")), order):
+        for i in range(len(ch.CONSTRAINT_SLEWS)):
+            results.bisections["pulse_high", "CLK", state, (i,)] = value
+    assert results.pulse("pulse_high") == [0.4, 0.4]
+
+
+def test_pulse_width_missing_at_one_slew_fails():
+    results = ch.Results(CELLS["ilka_dao21_dk_1"], CORNER)
+    results.bisections["pulse_low", "CLK", ("B1",), (0,)] = 0.3
+    with pytest.raises(ch.CharacterisationError, match="no pulse_low"):
+        results.pulse("pulse_low")
 
 
 # sharing of tables

@@ -54,22 +54,22 @@ module ilka_dor8_ck_1 (
         (A6 => X) = 0.1311;
         (A7 => X) = 0.1311;
         $setuphold (posedge CLK, negedge A0, -0.0875, 0.1125);
-        $setup (posedge A0, negedge CLK, 0.1062);
+        $setup (posedge A0, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A1, -0.0875, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.1062);
+        $setup (posedge A1, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A2, -0.0875, 0.1125);
-        $setup (posedge A2, negedge CLK, 0.1062);
+        $setup (posedge A2, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A3, -0.0875, 0.1125);
-        $setup (posedge A3, negedge CLK, 0.1062);
+        $setup (posedge A3, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A4, -0.0875, 0.1125);
-        $setup (posedge A4, negedge CLK, 0.1062);
+        $setup (posedge A4, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A5, -0.0875, 0.1125);
-        $setup (posedge A5, negedge CLK, 0.1062);
+        $setup (posedge A5, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A6, -0.0875, 0.1125);
-        $setup (posedge A6, negedge CLK, 0.1062);
+        $setup (posedge A6, negedge CLK, 0.2375);
         $setuphold (posedge CLK, negedge A7, -0.0875, 0.1125);
-        $setup (posedge A7, negedge CLK, 0.1062);
-        $width (posedge CLK, 0.1207);
+        $setup (posedge A7, negedge CLK, 0.2375);
+        $width (posedge CLK, 0.2446);
         $width (negedge CLK, 0.1738);
     endspecify
 endmodule
@@ -126,23 +126,23 @@ module ilka_dor8_dk_1 (
         (A5 => X) = 0.1503;
         (A6 => X) = 0.1503;
         (A7 => X) = 0.1503;
-        $setuphold (posedge CLK, negedge A0, -0.0688, 0.0969);
-        $setup (posedge A0, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A1, -0.0688, 0.0969);
-        $setup (posedge A1, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A2, -0.0688, 0.0969);
-        $setup (posedge A2, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A3, -0.0688, 0.0969);
-        $setup (posedge A3, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A4, -0.0688, 0.0969);
-        $setup (posedge A4, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A5, -0.0688, 0.0969);
-        $setup (posedge A5, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A6, -0.0688, 0.0969);
-        $setup (posedge A6, negedge CLK, 0.1281);
-        $setuphold (posedge CLK, negedge A7, -0.0688, 0.0969);
-        $setup (posedge A7, negedge CLK, 0.1281);
-        $width (posedge CLK, 0.1207);
+        $setuphold (posedge CLK, negedge A0, -0.0688, 0.1125);
+        $setup (posedge A0, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A1, -0.0688, 0.1125);
+        $setup (posedge A1, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A2, -0.0688, 0.1125);
+        $setup (posedge A2, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A3, -0.0688, 0.1125);
+        $setup (posedge A3, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A4, -0.0688, 0.1125);
+        $setup (posedge A4, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A5, -0.0688, 0.1125);
+        $setup (posedge A5, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A6, -0.0688, 0.1125);
+        $setup (posedge A6, negedge CLK, 0.2594);
+        $setuphold (posedge CLK, negedge A7, -0.0688, 0.1125);
+        $setup (posedge A7, negedge CLK, 0.2594);
+        $width (posedge CLK, 0.2623);
         $width (negedge CLK, 0.2623);
     endspecify
 endmodule
@@ -182,17 +182,17 @@ module ilka_dao21_dk_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.1535, 0.1847);
+        (CLK => X) = (0.1550, 0.1847);
         (A1 => X) = 0.1449;
         (A2 => X) = 0.1497;
         (B1 => X) = 0.1484;
         $setuphold (posedge CLK, negedge A1, -0.0688, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.1062);
+        $setup (posedge A1, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A2, -0.0688, 0.0969);
-        $setup (posedge A2, negedge CLK, 0.1062);
+        $setup (posedge A2, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge B1, -0.0688, 0.1125);
-        $setup (posedge B1, negedge CLK, 0.1281);
-        $width (posedge CLK, 0.1207);
+        $setup (posedge B1, negedge CLK, 0.2594);
+        $width (posedge CLK, 0.2623);
         $width (negedge CLK, 0.2800);
     endspecify
 endmodule
