@@ -1,7 +1,7 @@
 Cells
 =====
 
-The central cells are footed domino gates with an output inverter. While CLK is low the precharge pfet MP pulls dyn high and X is low. While CLK is high the footers conduct, and a single discharge path whose inputs are high pulls dyn low, so X rises. A keeper holds dyn high against leakage and noise when no path conducts.
+The central cells are footed domino gates with an output inverter. While CLK is low the precharge pfet MP (two fingers in the 8-input ORs) pulls dyn high and X is low. While CLK is high the footers conduct, and a single discharge path whose inputs are high pulls dyn low, so X rises. A keeper holds dyn high against leakage and noise when no path conducts.
 
 .. list-table::
    :header-rows: 1
@@ -47,12 +47,12 @@ The schematic of every cell is written by ``ilka/netlist.py`` from the cell tabl
      - nfet_01v8
      - two of 0.65/0.15
      - four, two in each band
-     - three, two under the A1 and A2 stack and one under B1
-   * - precharge MP
+     - four, three under the A1 and A2 stack and one under B1
+   * - precharge MP0 and MP1, or MP
      - pfet_01v8
-     - 1.0/0.18
-     - 1.0/0.18
-     - 1.0/0.18
+     - two of 0.84/0.18
+     - two of 0.84/0.18
+     - one of 1.0/0.18
    * - keeper MK or MK1
      - pfet_01v8_hvt
      - 0.42/0.34
@@ -79,7 +79,7 @@ The schematic of every cell is written by ``ilka/netlist.py`` from the cell tabl
      - two of 0.84/0.15, 0.65/0.15
      - two of 0.84/0.15, 0.65/0.15
 
-The output stage sets most of the evaluate delay. The two pull-up fingers make the inverter trip high, so X starts to rise soon after dyn starts to fall, and the single pull-down finger only resets X in precharge. With one 0.84 um finger the inverter tripped at 0.455 VDD at ss_100C_1v60 and about 60% of the evaluate delay came after dyn had crossed it. The wider pull-up loads X in precharge, so MP is 1.0 um wide to keep the precharge delay within its row. The AO21 discharges through two devices in series on the A1 and A2 path, so that path has two footer fingers.
+The output stage sets most of the evaluate delay. The two pull-up fingers make the inverter trip high, so X starts to rise soon after dyn starts to fall, and the single pull-down finger only resets X in precharge. With one 0.84 um finger the inverter tripped at 0.455 VDD at ss_100C_1v60 and about 60% of the evaluate delay came after dyn had crossed it. In a domino chain the inputs of a stage stay high until the stages before it have precharged, so the precharge device must also charge the foot nets through the conducting pull-downs before dyn passes the high trip point. The 8-input ORs therefore have two precharge fingers of 0.84 um, which share the strips of the pull-up or the keepers. The AO21 meets the row with its single 1.0 um finger, and a wider one would slow its A1 and A2 path, the slowest evaluate path of the library, towards the 250 ps row. The AO21 discharges through two devices in series on the A1 and A2 path, so that path has three footer fingers.
 
 Sizing
 ------
@@ -131,7 +131,7 @@ Each row of the specification is measured by a plain ngspice deck in ``benches/`
      - stimulus and measurement
    * - ``evaluate.sp``
      - ``delay_ps``, ``precharge_ps``
-     - One instance for each single discharge path (each OR input, B1, and A1 with A2), its inputs high before CLK rises. CLK rises from 20% to 80% in 40 ps and stays high for 3 ns. The delays are CLK to X at VDD/2, the greatest over the paths of a cell. A path whose X does not rise, or does not fall again, counts the half-cycle (3 ns) for both delays, so a dead path fails both rows.
+     - One instance for each single discharge path (each OR input, B1, and A1 with A2), its inputs high before CLK rises, and two with every input high: one holds them high through the CLK fall, and in the other they start to fall 170 ps after CLK crosses VDD/2, with a 100 ps ramp from rail to rail. CLK rises from 20% to 80% in 40 ps and stays high for 3 ns. The delays are CLK to X at VDD/2. The evaluate delay is the greatest over the single paths, and the precharge delay the greatest over the single paths and the two every-input states. A path whose X does not rise, or does not fall again, counts the half-cycle (3 ns) for both delays, and an every-input state whose X does not fall counts it for the precharge delay, so a dead path or state fails its rows.
    * - ``margin.sp``
      - ``keeper_margin_ps``
      - The dual-keeper cells, one instance for each single path. The trip point of the output inverter is found first, by a DC sweep of a source forced on dyn of a second instance in evaluation (X equal to dyn). The margin is the time at which clkbd falls below VDD - 0.5 V less the time at which dyn falls through the trip point, both inside the evaluation half-cycle, the least over the paths. A clkbd that does not fall there gives the negative of the time dyn takes to cross, and a dyn that does not cross gives the negative of the half-cycle.
@@ -148,7 +148,7 @@ Each row of the specification is measured by a plain ngspice deck in ``benches/`
 Results
 -------
 
-The table gives the figures of the spec runs of ``signoff run`` (``.ci/run`` on a clean clone of commit 50c61f4 on eight cores, ``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
+The table gives the figures of the spec runs of ``signoff run`` (on eight cores, on the sources of the commit that gives the 8-input ORs two precharge fingers, ``runs/spec/report.txt``, collected from the spec runs by ``runs/spec/collect.py``), at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95 and ff_100C_1v95 in that order.
 
 .. list-table::
    :header-rows: 1
@@ -158,35 +158,35 @@ The table gives the figures of the spec runs of ``signoff run`` (``.ci/run`` on 
      - ilka_dor8_dk_1
      - ilka_dao21_dk_1
    * - evaluate delay (at most 250 ps)
-     - 140.0, 222.9, 98.0, 109.8
-     - 146.4, 233.7, 101.6, 114.4
+     - 141.7, 226.0, 99.1, 111.3
+     - 150.2, 240.3, 103.8, 117.4
      - 148.2, 241.6, 100.4, 115.1
    * - precharge delay (at most 300 ps)
-     - 181.5, 258.9, 130.1, 132.1
-     - 183.2, 263.0, 130.8, 133.3
-     - 165.8, 233.5, 120.8, 122.4
+     - 157.1, 221.1, 115.6, 116.8
+     - 171.1, 245.3, 124.9, 126.5
+     - 180.5, 254.4, 131.1, 132.9
    * - keeper margin (at least 0 ps)
      -
-     - 89.5, 120.4, 72.9, 53.0
+     - 87.3, 116.0, 71.8, 50.9
      - 81.1, 104.5, 68.3, 48.5
    * - hold at rest (at most 0.1 VDD)
      - below 2e-6
-     - below 0.0017
+     - below 0.0015
      - below 0.0012
    * - hold level (at least 0.35 VDD)
      - 0.419, 0.452, 0.392, 0.3525
      - 0.418, 0.449, 0.390, 0.3506
      - 0.417, 0.445, 0.394, 0.3506
    * - greatest VPWR current of CHIL, CLIL and CHIH (at most 50 nA)
-     - 0.03, 0.11, 0.02, 4.6
-     - 0.08, 0.24, 0.02, 8.8
+     - 0.03, 0.22, 0.02, 7.9
+     - 0.10, 0.36, 0.02, 12.1
      - 0.03, 0.20, 0.02, 8.7
    * - unity noise gain (at least 0.5 VDD)
-     - 0.844, 1, 0.653, 0.725
-     - 0.728, 1, 0.588, 0.628
+     - 0.847, 1, 0.653, 0.728
+     - 0.744, 1, 0.597, 0.641
      - 1, 1, 0.863, 1
 
-Every row is met at every corner. The evaluate delay at ss_100C_1v60 was 283.8, 278.6 and 304.8 ps with one output pull-up finger (commit 4b812a4). The slowest path of ilka_dao21_dk_1 is still A1 with A2, through its three footer fingers. The AO21's hold level is least with A1 high, A2 and B1 on the source (0.3506 VDD at ff_100C_1v95, against 0.3525 with A2 high and 0.3721 with every input on the source), and at ss_100C_1v60 A2 high gives the same level. A unity noise gain of 1 means that no pulse up to VDD reached unity, and the bench says so. A VPWR current printed below zero (down to -0.07 nA at ff_n40C_1v95) is under 0.1 nA in size, against the row's 50 nA.
+Every row is met at every corner, the precharge delay with every input high and with every input falling after CLK among its states. The every-input states set the precharge delay of every cell at every corner. At ss_100C_1v60 the single paths give 185.1, 192.3 and 233.5 ps, every input held high 217.8, 239.4 and 254.2 ps, and every input falling after CLK 221.1, 245.3 and 254.4 ps (ilka_dor8_ck_1, ilka_dor8_dk_1, ilka_dao21_dk_1, from the bench's measurement lines in the same run). The slowest path of ilka_dao21_dk_1 is still A1 with A2, through its three footer fingers. The AO21's hold level is least with A1 high, A2 and B1 on the source (0.3506 VDD at ff_100C_1v95, against 0.3525 with A2 high and 0.3721 with every input on the source), and at ss_100C_1v60 A2 high gives the same level. A unity noise gain of 1 means that no pulse up to VDD reached unity, and the bench says so. A VPWR current printed below zero (down to -0.06 nA at ff_n40C_1v95) is under 0.1 nA in size, against the row's 50 nA.
 
 Faults
 ------
@@ -207,7 +207,7 @@ Each fault is a patch in ``tests/faults/`` that ``signoff run`` applies to a cop
    * - ``bypass_margin.patch``
      - MK1 fed from the first delay inverter in schematic and layout, with clkb and clkbd exchanged so that the keeper gate is still clkbd
      - spec keeper margin
-     - -68.1 ps at ss_100C_1v60, negative at all four corners
+     - -73.9 ps at ss_100C_1v60, negative at all four corners
    * - ``half_keeper.patch``
      - MK1 of ilka_dor8_dk_1 at 0.42/0.43 um in schematic and layout, in the 0.42 um strip of MD3P, two sites to the right
      - spec hold level

@@ -109,9 +109,9 @@ A setup, hold, window or pulse width is found by bisection. Both ends of the bra
 Loads of the constraints
 ------------------------
 
-Each setup, hold, window and pulse width is bisected twice, with 0.5 fF on X (the least table load) and with 18 fF (its ``max_capacitance``), and the Liberty takes the greater value. Hold, window and evaluation time end in a level of X, so they grow with its load. Setup is judged by the glitch that an input still high at the CLK rise leaves on X, which is greatest on the lightest load. Every Liberty constraint therefore holds for any load on X from 0.5 to 18 fF. That range takes in the 5 fF of the specification's benches and every X of the shuttle macro, of which the heaviest carries 15.2 fF (edge_dk_1, whose X drives the CLK pin of the next stage and an input of the pulse XOR, as OpenSTA's ``report_net`` gives it on the block routed from the sources of commit a3e3c92). The pulse widths are the greatest over the single-path states that have whole clock tables (A0 and A4 of an 8-input OR, all four of the AO21).
+Each setup, hold, window and pulse width is bisected twice, with 0.5 fF on X (the least table load) and with 18 fF (its ``max_capacitance``), and the Liberty takes the greater value. Hold, window and evaluation time end in a level of X, so they grow with its load. Setup is judged by the glitch that an input still high at the CLK rise leaves on X, which is greatest on the lightest load. Every Liberty constraint therefore holds for any load on X from 0.5 to 18 fF. That range takes in the 5 fF of the specification's benches and every X of the shuttle macro, of which the heaviest carries 15.4 fF (edge_dk_1, whose X drives the 9.6 fF CLK pin of the next stage and an input of the pulse XOR, as OpenSTA's ``report_net`` gives it on the block routed from the sources of the commit that gives the 8-input ORs two precharge fingers). The pulse widths are the greatest over the single-path states that have whole clock tables (A0 and A4 of an 8-input OR, all four of the AO21).
 
-In ``build/lib/characterise.txt`` of the characterisation described under Runs, no setup value was greater at 18 fF, and no hold, window or evaluation time was greater at 0.5 fF, at any corner. The precharge time of ilka_dor8_ck_1 was greater at 0.5 fF at three corners, and that of the dk cells was the same at both loads except at ff_100C_1v95, where 18 fF gave the greater. The table gives the values at 0.04 ns CLK and input edges, the greatest over the inputs.
+In ``build/lib/characterise.txt`` of the characterisation described under Runs, no setup value was greater at 18 fF, and no hold, window or evaluation time was greater at 0.5 fF, at any corner. The precharge time of ilka_dor8_ck_1 was greater at 0.5 fF at ss_100C_1v60 and ff_100C_1v95 and the same at both loads at the other corners, and that of the dk cells was the same at both loads except at ff_100C_1v95, where 18 fF gave the greater. The table gives the values at 0.04 ns CLK and input edges, the greatest over the inputs.
 
 .. list-table:: Constraints and pulse widths at 0.04 ns edges (ps)
    :header-rows: 1
@@ -127,29 +127,29 @@ In ``build/lib/characterise.txt`` of the characterisation described under Runs, 
      - tt_025C_1v80
      - -87.5
      - 112.5
-     - 237.5
-     - 244.6
-     - 173.8
+     - 259.4
+     - 262.3
+     - 120.7
    * - ilka_dor8_ck_1
      - ss_100C_1v60
      - -125.0
      - 175.0
-     - 368.8
-     - 386.1
-     - 226.9
+     - 390.6
+     - 403.8
+     - 156.1
    * - ilka_dor8_dk_1
      - tt_025C_1v80
      - -68.8
      - 112.5
-     - 259.4
-     - 262.3
+     - 281.2
+     - 280.0
      - 262.3
    * - ilka_dor8_dk_1
      - ss_100C_1v60
-     - -106.2
+     - -125.0
      - 175.0
-     - 390.6
-     - 386.1
+     - 434.4
+     - 421.5
      - 403.8
    * - ilka_dao21_dk_1
      - tt_025C_1v80
@@ -166,8 +166,6 @@ In ``build/lib/characterise.txt`` of the characterisation described under Runs, 
      - 403.8
      - 439.2
 
-The energy of an input that toggles while CLK is low depends on the charge that the pull-down's inner nodes (foot, ser) hold from before. The input pins therefore give their energy for the state in which it is measured, with CLK low and every other input low, from the resting state.
-
 Shared tables
 -------------
 
@@ -180,7 +178,7 @@ Runs
 
 One ngspice process characterises one cell at one corner, with one thread. It loads the models once and sweeps every table, spot check and bisection in a control loop, changing the sources with ``alter``, because a ``reset`` after ``alterparam`` took 60 ms each. A pool runs one process for each core that ``make`` may use (``taskset`` limits it). A failed ngspice run, an error line in its output, a measurement that does not trigger, an unparsed or repeated figure, or a bisection outside its bracket stops the build with a message that names the cell, corner and run, and no Liberty file is written. ``build/lib/characterise.txt`` lists the transient analyses and core-seconds of each cell and corner.
 
-The table gives that list from ``make models`` on the sources of the commit that takes the constraints over the load range of X, run with eight processes on an 8-core machine while another job held four of the cores. Characterisation took 526 s elapsed, 2,281 core-seconds in all.
+The table gives that list from ``make models`` on the sources of the commit that gives the 8-input ORs two precharge fingers, run with eight processes on an 8-core machine. Characterisation took 385 s elapsed, 2,196 core-seconds in all.
 
 .. list-table::
    :header-rows: 1
@@ -189,16 +187,16 @@ The table gives that list from ``make models`` on the sources of the commit that
      - transients at a corner
      - core-seconds at tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95, ff_100C_1v95
    * - ilka_dor8_ck_1
-     - 1,063, and 1,831 at ss_100C_1v60 with A3, A5, A6 and A7 set apart
-     - 131.1, 224.4, 127.3, 119.7
+     - 1,063, and 1,831 at ff_100C_1v95 with A3, A5, A6 and A7 set apart
+     - 122.2, 122.3, 128.1, 193.0
    * - ilka_dor8_dk_1
-     - 1,639 at tt_025C_1v80 and ss_100C_1v60 (A1 to A3 set apart), 1,063 at ff_n40C_1v95, 1,255 at ff_100C_1v95 (A7)
-     - 292.3, 291.2, 206.0, 189.3
+     - 1,639 at tt_025C_1v80 (A1 to A3 set apart), 1,255 at ss_100C_1v60 (A7), 1,063 at the ff corners
+     - 273.8, 219.0, 180.3, 178.1
    * - ilka_dao21_dk_1
-     - 1,464, and 1,200 at ff_n40C_1v95, with B1 with A1 high in a second process
-     - 214.6, 224.8, 204.3, 177.9
+     - 1,464, with B1 with A1 high in a second process
+     - 198.1, 187.4, 199.9, 193.7
 
-Loading the models takes about 7 s of each process. The 8-input OR cells run 247 delay runs, 13 pin runs, 3 leakage runs, 64 bisections of 8 transients (each constraint and pulse width at two loads) and 144 spot checks of 2 (each follower at every constraint point and both loads). At this rate ten cells at four corners take about 127 core-minutes, 64 elapsed minutes on two cores, four times the 16 minutes that the plan's recount allows, so the budget no longer closes for the whole library. No run on two cores was made for this count.
+Loading the models takes about 7 s of each process. The 8-input OR cells run 247 delay runs, 13 pin runs, 3 leakage runs, 64 bisections of 8 transients (each constraint and pulse width at two loads) and 144 spot checks of 2 (each follower at every constraint point and both loads). At this rate ten cells at four corners take about 122 core-minutes, 61 elapsed minutes on two cores, nearly four times the 16 minutes that the plan's recount allows, so the budget no longer closes for the whole library. No run on two cores was made for this count.
 
 Verilog models
 --------------

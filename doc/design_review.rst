@@ -46,7 +46,7 @@ The plan was reviewed before design work by reviewers who had only the requireme
      - Inputs were checked only against the rising CLK edge. A 16-stage chain at 250 ps a stage passes STA with a 5 ns clock, although CLK falls at 2.5 ns and precharges stages 11 to 16 before they evaluate.
      - medium
      - An evaluation-window check (``setup_falling``) on each input is found by bisection, and the shuttle clock period must meet it at ss_100C_1v60.
-     - The ``setup_falling`` tables of every input in ``lib/``, from the bisections of ``python -m ilka.characterise`` at 0.5 and 18 fF (at ss_100C_1v60, 0.04 ns edges: 368.8 ps for ilka_dor8_ck_1, 390.6 ps for ilka_dor8_dk_1 and ilka_dao21_dk_1). In the shuttle macro the 12 ns clock meets the window of both late-input chains at ss_100C_1v60 with 2.45 ns (ck) and 2.15 ns (dk) of slack on the routed block (``make shuttle-sta``, doc/shuttle.rst).
+     - The ``setup_falling`` tables of every input in ``lib/``, from the bisections of ``python -m ilka.characterise`` at 0.5 and 18 fF (at ss_100C_1v60, 0.04 ns edges: 390.6 ps for ilka_dor8_ck_1 and ilka_dao21_dk_1, 434.4 ps for ilka_dor8_dk_1). In the shuttle macro the 12 ns clock meets the window of both late-input chains at ss_100C_1v60 with 2.44 ns (ck) and 2.03 ns (dk) of slack on the routed block (``make shuttle-sta``, doc/shuttle.rst).
    * - R8
      - In three ilka_dor8_dk_1 stages at tt_025C_1v80, clkbd turned the outer keeper on at 69 ps and the dyn of stage 2 crossed at 172 ps, a margin of -103 ps. A late-input chain then measures the same keeper-on arc as the ck chain. With inputs set up before CLK the margin was 24 ps at ss_100C_1v60 and 2.7 ps at ff_100C_1v95.
      - medium
@@ -82,7 +82,7 @@ A second review of the plan found the four cases below, by reading the plan and 
    * - C3
      - No timing check covers a CLK low phase too short to precharge. At ss_100C_1v60 precharge can take 300 ps. With 150 ps low, dyn is not restored, the keeper is off because X is high, and X stays at 1 through evaluation.
      - ``min_pulse_width_low`` on CLK is characterised at every corner, with dyn fully precharged and clkbd (or clkd) back at its precharge level, and written to Liberty.
-     - The ``min_pulse_width`` groups on CLK in ``lib/`` (``fall_constraint``), from ``python -m ilka.characterise``: at ss_100C_1v60 with 0.04 ns edges 226.9 ps for ilka_dor8_ck_1, 403.8 ps for ilka_dor8_dk_1 and 439.2 ps for ilka_dao21_dk_1, whose slower delay chain takes longer to bring clkbd back. ``tests/test_characterise.py`` fails the precharge-time trial with dyn 2 mV under 90% of VDD or X 2 mV over 10%.
+     - The ``min_pulse_width`` groups on CLK in ``lib/`` (``fall_constraint``), from ``python -m ilka.characterise``: at ss_100C_1v60 with 0.04 ns edges 156.1 ps for ilka_dor8_ck_1, 403.8 ps for ilka_dor8_dk_1 and 439.2 ps for ilka_dao21_dk_1, whose slower delay chain takes longer to bring clkbd back. ``tests/test_characterise.py`` fails the precharge-time trial with dyn 2 mV under 90% of VDD or X 2 mV over 10%.
    * - C4
      - Characterisation needs about 64 core-minutes, not 47. An 8-input OR needs 25 evaluate, 25 precharge and 200 late-input runs and 576 constraint runs (8 inputs, 3 checks, 4 points, 6 steps), which is 826 runs at 0.1 s plus 8 s of loading, about 91 s. A 16-input OR takes 168 s and an AO21 42 s. Six, two and two such cells at four corners take about 3,860 s, and the total reaches 137 core-minutes against 120.
      - Full tables are characterised for one input of each equivalent group. They are shared with the other inputs only where a spot check of each agrees within tolerance. The budget is kept in elapsed time, with spare.
@@ -116,7 +116,7 @@ A review of the change to a 0.42 um gate pitch, the clock-edge chains and the Li
      - In a four-stage clock-edge chain of a stand-in domino cell OpenSTA listed the CLK pins of stages 2 to 4 as unclocked, and no check saw the phase that each stage shortens by the difference of its precharge and evaluate delays.
      - medium
      - Each stage's X carries a generated clock whose master is the stage before, and Liberty has ``min_pulse_width_high`` beside ``min_pulse_width_low`` on CLK.
-     - The ``rise_constraint`` of the ``min_pulse_width`` groups in ``lib/`` (at ss_100C_1v60 with 0.04 ns edges 386.1, 386.1 and 403.8 ps), and ``tests/test_characterise.py``, which compares the evaluation time of ilka_dor8_ck_1 at tt_025C_1v80 from the bisection with a direct sweep in 2 ps steps. In the shuttle macro every stage output of a clock-edge chain carries a generated clock on the stage before (``shuttle/constraint.sdc``), every ILKA CLK pin is clocked, and the stage-16 pulse widths are reported and met: 4.66 and 4.41 ns low at ss_100C_1v60 (ck, dk chains) against a 6 ns phase (doc/shuttle.rst).
+     - The ``rise_constraint`` of the ``min_pulse_width`` groups in ``lib/`` (at ss_100C_1v60 with 0.04 ns edges 403.8, 421.5 and 403.8 ps), and ``tests/test_characterise.py``, which compares the evaluation time of ilka_dor8_ck_1 at tt_025C_1v80 from the bisection with a direct sweep in 2 ps steps. In the shuttle macro every stage output of a clock-edge chain carries a generated clock on the stage before (``shuttle/constraint.sdc``), every ILKA CLK pin is clocked, and the stage-16 pulse widths are reported and met: at ss_100C_1v60 the shortened high phase is 5.79 and 5.87 ns (ck, dk chains) against a 6 ns phase (doc/shuttle.rst).
    * - D3
      - In a schematic AO21 at tt_025C_1v80, A2 arriving last differed from A1 arriving last by 0.6% at 150 ps and 5 fF, by +10.8% at 10 ps and 1 fF and by -6.6% at 600 ps and 1 fF, so a spot check at the grid centre shares a table that is off by more than 5% and 2 ps at its corners.
      - medium
@@ -167,3 +167,8 @@ A review of the skewed output stage, the keepers sized again and the Liberty mod
      - high
      - Bisected at 0.5 and 18 fF (``max_capacitance``), the greater kept, and every single-path state timed.
      - ``tests/test_constraint_loads.py``
+   * - E6
+     - With every OR input still high as CLK fell, precharge took 328.2 ps (ck) and 353.6 ps (dk) at ss_100C_1v60.
+     - high
+     - Two 0.84 um precharge fingers in each OR cell, and the bench holds every input high.
+     - ``benches/evaluate.sp``, ``tests/test_benches.py``

@@ -37,7 +37,7 @@ Constraints
 Results
 -------
 
-The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table comes from ``make shuttle-sta`` on four cores, on a block placed and routed from the sources of the commit that takes the Liberty constraints over the load range of X. The chain and array figures come from ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), run on eight cores on the sources of commit 50c61f4. ``.ci/run`` on a clean clone of that commit passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,592 devices.
+The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb under ``taskset -c 0,1`` (``make shuttle`` 115 s, of which place and route from floorplan to fill cells took 77 s, 50 s of it in detailed routing). The timing table and the chain and array figures come from ``make shuttle-sta`` and ``runs/shuttle/report.txt`` (``python3 runs/shuttle/chain.py``), run on two cores each on the sources of the commit that gives the 8-input ORs two precharge fingers. ``signoff run`` on the same sources passes the routed check: the block uses all three drawn cells as now drawn, Magic and the KLayout deck find no DRC violation, and LVS matches its 2,630 devices.
 
 .. list-table::
    :header-rows: 1
@@ -60,19 +60,19 @@ The block figures below come from ``.ci/run`` on a clean clone of commit 845dadb
      - tt_025C_1v80
      - ss_100C_1v60
    * - worst setup slack, worst hold slack
-     - 3.19, 0.41
-     - 2.15, 0.07
+     - 3.12, 0.42
+     - 2.03, 0.06
    * - evaluation window of the late-input chains, slack (ck, dk)
-     - 3.38, 3.19
-     - 2.45, 2.15
+     - 3.37, 3.12
+     - 2.44, 2.03
    * - stage-16 CLK pulse of the ck chain, high and low
-     - 7.23, 4.77
-     - 7.33, 4.66
+     - 6.17, 5.83
+     - 5.79, 6.20
    * - stage-16 CLK pulse of the dk chain, high and low
-     - 7.39, 4.60
-     - 7.57, 4.41
+     - 6.22, 5.77
+     - 5.87, 6.11
 
-Every pulse-width check of stage 16 is met. The low phase is the one that shortens along a chain, because the precharge delays add up to more than the evaluation delays. Every ILKA CLK pin has a clock, and the only CLK pins without one are the 18 ring-divider flip-flops.
+Every pulse-width check of stage 16 is met. A phase shortens along a chain by the sum of the differences between the stages' precharge and evaluate delays at their loads, so the low phase shortens at tt_025C_1v80 and the high phase at ss_100C_1v60. Every ILKA CLK pin has a clock, and the only CLK pins without one are the 18 ring-divider flip-flops.
 
 Chain and array runs
 --------------------
@@ -86,24 +86,24 @@ Chain and array runs
      - tt_025C_1v80
      - ss_100C_1v60
    * - CLK-to-X delay of stages 3 to 15
-     - 170.2
-     - 275.6
+     - 180.3
+     - 291.0
    * - XOR pulse (rising edges)
-     - 2479.2
-     - 4030.8
+     - 2623.7
+     - 4251.6
    * - sum of the CLK-to-X delays of stages 2 to 16
-     - 2558.7
-     - 4144.6
+     - 2704.3
+     - 4367.6
    * - XOR pulse with both output pfet fingers of stage 8 at half width
-     - 2543.8
-     - 4157.3
+     - 2694.3
+     - 4389.8
    * - pulse lengthened by
-     - 64.6
-     - 126.5
+     - 70.7
+     - 138.2
    * - stage 8 slower by, and stage 9 slower by
-     - 49.5, 15.1
-     - 89.4, 37.0
+     - 54.5, 16.2
+     - 98.1, 40.0
 
-The pulse is the sum of the stage delays less the difference of the XOR's two input arcs (80 ps at tt_025C_1v80). With one stage's output pfet fingers at half width, planted in a copy of the netlist, the pulse grows by that stage's extra delay and by the extra delay of the next stage, which its slower edge clocks; every other stage moves by less than 0.2 ps. The narrower pull-up also loads X less, so the precharge edges of the chain move by 13.9 ps at tt_025C_1v80, more than the quarter of stage 8's slow-down that ``tests/test_shuttle_runs.py`` expects, and the slow-down itself is under the 50 ps that the test asks; both cases are listed misses.
+The pulse is the sum of the stage delays less the difference of the XOR's two input arcs (80 ps at tt_025C_1v80). With one stage's output pfet fingers at half width, planted in a copy of the netlist, the pulse grows by that stage's extra delay and by the extra delay of the next stage, which its slower edge clocks; every other stage moves by less than 0.2 ps. The narrower pull-up also loads X less, so the precharge edges of the chain move by 10.2 ps at tt_025C_1v80, within the quarter of stage 8's slow-down that ``tests/test_shuttle_runs.py`` expects.
 
-A two-cell slice of the array (ilka_dor8_dk_1 on address 0 and ilka_dao21_dk_1 on address 1, clocks gated by kit and2_1 gates, X through a kit mux2_1) at ff_100C_1v95 with the clock high for 10 us: with address 0 and the test pin low the selected X peaks at 0.003 VDD and the mux output stays at 0, with the test pin high the selected X and the mux output rise to 0.992 and 0.999 VDD (330.4 ps from the clock), and with address 1 the gated clock of the first cell peaks at 0.001 VDD, its X below 0.001 VDD, and the output follows the second cell.
+A two-cell slice of the array (ilka_dor8_dk_1 on address 0 and ilka_dao21_dk_1 on address 1, clocks gated by kit and2_1 gates, X through a kit mux2_1) at ff_100C_1v95 with the clock high for 10 us: with address 0 and the test pin low the selected X peaks at 0.003 VDD and the mux output stays at 0, with the test pin high the selected X and the mux output rise to 0.994 and 0.999 VDD (335.7 ps from the clock), and with address 1 the gated clock of the first cell peaks at 0.001 VDD, its X below 0.001 VDD, and the output follows the second cell.

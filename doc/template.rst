@@ -48,7 +48,7 @@ Contacted gates are 0.42 um apart, as the kit draws its multi-finger cells, and 
      - pfet_01v8 precharge and delay-chain devices, pfet_01v8_hvt keepers and output pull-up
      - diffusion from 2.485 down, at most 1.0 wide
 
-The upper half is the mirror of the lower half about y = 2.72 um. Contact rows lie at y = 0.38 and 0.74 um in the n band (0.72 um in a 0.62 um strip) and at 1.975 and 2.32 um in the p band. A 1.0 um p strip (the precharge device) reaches down to 1.485 um, where the n-well encloses it by exactly difftap.8 and the channel pads keep licon.9 from it. A strip end contact is enclosed by 0.04 um of diffusion along the strip, so it keeps 0.06 um across it (licon.5c).
+The upper half is the mirror of the lower half about y = 2.72 um. Contact rows lie at y = 0.38 and 0.74 um in the n band (0.72 um in a 0.62 um strip) and at 1.975 and 2.32 um in the p band. A 1.0 um p strip (the precharge device of ilka_dao21_dk_1) reaches down to 1.485 um, where the n-well encloses it by exactly difftap.8 and the channel pads keep licon.9 from it. A strip end contact is enclosed by 0.04 um of diffusion along the strip, so it keeps 0.06 um across it (licon.5c).
 
 Gate contacts lie in the channel between the bands at y = 1.16 um (1.14 um over a 0.62 um strip). A poly pad is 0.27 um wide, so pads of neighbouring gates 0.42 um apart would be 0.15 um apart against the 0.21 um of poly.2. Gates with a pad in the channel are therefore 0.48 um apart, or their pads alternate with a second row at y = 1.64 to 1.70 um over a p band that holds no device there. A poly column that carries one net through both halves needs no pad of its own in the channel it crosses (the clock columns of the footers), and a gate of one half can take its pad in the other half's p band where that band is empty. The pad of a gate next to a p band stays 0.235 um from the p diffusion (licon.9).
 
@@ -62,7 +62,7 @@ Each cell is drawn as a text stick diagram in ``cells/NAME.stick``. A band line 
 Floorplans
 ----------
 
-Both OR8 cells place A0 to A3 in the lower n band and A4 to A7 in the upper one, each strip running from one inverter drain or supply contact to the other end with the footer next to the inputs. ilka_dao21_dk_1 places the A1 and A2 stack in the lower n band over three footer fingers and B1 in the upper one. In every cell the two output pull-up fingers, the precharge device and the keepers lie in strips of their own width: 0.84 um for the pull-up and the dk keepers, 1.0 um for MP, and 0.42 um for the narrow keepers and delay-chain pfets.
+Both OR8 cells place A0 to A3 in the lower n band and A4 to A7 in the upper one, each strip running from one inverter drain or supply contact to the other end with the footer next to the inputs. ilka_dao21_dk_1 places the A1 and A2 stack in the lower n band over three footer fingers and B1 in the upper one. In every cell the two output pull-up fingers, the precharge device and the keepers lie in strips of their own width: 0.84 um for the pull-up, the dk keepers and the two precharge fingers of the 8-input ORs, 1.0 um for the AO21's MP, and 0.42 um for the narrow keepers and delay-chain pfets.
 
 .. list-table::
    :header-rows: 1
@@ -77,10 +77,10 @@ Both OR8 cells place A0 to A3 in the lower n band and A4 to A7 in the upper one,
      - MD3N and MD2N, MB1, and MF3, each group in a strip of its own (0.62 um)
    * - upper p
      - MXP1, and MK in a 0.42 um strip
-     - MD2P in a 0.42 um strip, MP in a 1.0 um strip, MK2, MK1 and MXP1 in a 0.84 um strip, and MD3P over MD3N
+     - MD2P in a 0.42 um strip, MP0, MP1, MK2, MK1 and MXP1 in a 0.84 um strip, and MD3P over MD3N
      - MD3P and MD2P in a 0.42 um strip, and MXP0, MXP1 and MD1P in a 0.84 um strip
    * - lower p
-     - MXP0, and MP in a 1.0 um strip on the clock column
+     - MXP0, MP0 and MP1 in a 0.84 um strip, MP1 on the clock column
      - MD1P, MXP0
      - MK2 and MK1 in a 0.42 um strip, and MP in a 1.0 um strip
    * - lower n
@@ -90,9 +90,9 @@ Both OR8 cells place A0 to A3 in the lower n band and A4 to A7 in the upper one,
 
 The clock reaches every footer and the precharge gate on poly columns that run through both halves: one column in ilka_dor8_ck_1 and ilka_dao21_dk_1, two in ilka_dor8_dk_1, joined over the lower n band by met1. Each dk cell keeps a foot net in each half (foot and foot_upper), because no li1 corridor is left between the halves.
 
-In ilka_dor8_ck_1 the precharge device takes the lower p band on the footer's clock column, and the two pull-up fingers lie one in each half over the output pull-down's end of the cell. dyn crosses between the halves on li1 at the precharge device's dyn contact. A seven-site arrangement places every device, but dyn, foot and CLK must then cross between the halves through the rows of input pads, and no route was found that keeps poly.2 and li.3 from the pads.
+In ilka_dor8_ck_1 the two precharge fingers continue the strip of the lower pull-up finger, the first on the clock column's crossing, 0.525 um from the pull-up gate, and the second on the footer's clock column. The two pull-up fingers lie one in each half over the output pull-down's end of the cell. dyn crosses between the halves on li1 at the second precharge finger's dyn contact. A seven-site arrangement places every device, but dyn, foot and CLK must then cross between the halves through the rows of input pads, and no route was found that keeps poly.2 and li.3 from the pads.
 
-In ilka_dor8_dk_1 the 1.0 um precharge device has a strip of its own beside MD2P, and the second pull-up finger MXP1 ends the keeper strip, sharing MK1's VPWR contact, because the lower p band has no room for it. The gates of MD2, MK2, MK1 and MXP1 take their pads in the lower half's p band. dyn crosses between the halves on li1 between the precharge and keeper strips, and X crosses on li1 from MXP1's drain to the lower X wire. The upper n strip is 0.62 um, so that the poly end caps of the keepers keep poly.2 from the input pads between them. Ten sites do not hold the upper p band: MD2P, MP, the keeper strip with MXP1 and MD3P need 4.98 um of diffusion, gaps and clock-column clearance against 4.60 um, and none of them can move down, because the input pads in the lower channel come within poly.2 of a 0.84 or 1.0 um gate's end cap except at the ends of the band, which MD1P and MXP0 hold.
+In ilka_dor8_dk_1 the two precharge fingers open the keeper strip beside MD2P, dyn, VPWR and dyn contacts between them, the second sharing its dyn contact with MK2. A poly strap two widths deep joins the second finger to the clock column, so that it closes on the end caps of the column's gates where a narrower gap would be a poly.2 notch. The second pull-up finger MXP1 ends the keeper strip, sharing MK1's VPWR contact, because the lower p band has no room for it. The gates of MD2, MK2, MK1 and MXP1 take their pads in the lower half's p band. dyn crosses between the halves on li1 over the second precharge finger, and X crosses on li1 from MXP1's drain to the lower X wire. The upper n strip is 0.62 um, so that the poly end caps of the keepers keep poly.2 from the input pads between them. Ten sites do not hold the upper p band: MD2P, the keeper strip with both precharge fingers and MXP1, and MD3P span 4.76 um of diffusion and gaps (x = 0.135 to 4.89 um), against the 4.33 um that ten sites leave inside the side margins, and none of them can move down, because the input pads in the lower channel come within poly.2 of a 0.84 um gate's end cap except at the ends of the band, which MD1P and MXP0 hold.
 
 In ilka_dao21_dk_1 the keepers and the precharge device take the lower p band and the output pull-up the upper one, because MK2, MK1 and MP can share a band only with each other by width. MK1's left end is fixed at x = 1.035 um, where its HVTP meets the HVTP carried to the cell side, so a new keeper length changes only the steps beside it. CLK crosses on one poly column through MF1, MP and MD1P into MF3, dyn on a poly column from its pad over MXN into MXP0, and X on li1 between the keeper strip and MP. MF2 shares MF1's foot contact and needs no foot wire of its own. B1 has a strip of its own, because no input pad fits over the 0.84 um pull-up gates. Nine sites do not hold the lower n band: its seven 0.65 um nfets need two strips of 3.98 um together, and the widened steps that keep the dyn and X wires clear of the A1, A2 and dyn pads need 0.35 um more than the 0.16 um left.
 
@@ -121,4 +121,4 @@ Area
      - 25.02
      - 3.33 times the kit's a21o_1 (7.51 um2)
 
-The areas are the outline figures of ``signoff run signoff/ilka.toml`` (check lvs). The cells kept their widths through the change to the skewed output stage, the 1.0 um precharge device and the third AO21 footer finger, which cost ilka_dao21_dk_1 the site its first redraw had saved (9 sites with two fingers). The limit of 24.4 um2 (9 sites) for ilka_dor8_dk_1 and the 7-site goal for ilka_dor8_ck_1 are not met, for the reasons given under Floorplans.
+The areas are the outline figures of ``signoff run signoff/ilka.toml`` (check lvs). The cells kept their widths through the change to the skewed output stage, the precharge devices and the third AO21 footer finger, which cost ilka_dao21_dk_1 the site its first redraw had saved (9 sites with two fingers). The limit of 24.4 um2 (9 sites) for ilka_dor8_dk_1 and the 7-site goal for ilka_dor8_ck_1 are not met, for the reasons given under Floorplans.

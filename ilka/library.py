@@ -99,12 +99,20 @@ def _scaled(width, scale):
     return round(width * scale, 3)
 
 
-def _footer_and_precharge(halves, fingers):
+# precharge finger widths (um). With every OR input still high as CLK falls, the precharge device
+# charges the foot nets through the pull-downs as well as dyn, so the OR cells take two fingers.
+# They are 0.84 um wide, to share the strips of MXP0 or the keepers.
+PRECHARGE = {"or8": (0.84, 0.84), "ao21": (1.0,)}
+
+
+def _footer_and_precharge(halves, fingers, precharge):
     footers = [half for half, count in zip(halves, fingers) for _ in range(count)]
+    names = ["MP"] if len(precharge) == 1 else [f"MP{index}" for index in range(len(precharge))]
     return (
         *(_nfet(f"MF{index}", half.foot, "CLK", "VGND", half.strip) for index, half in enumerate(footers)),
         # long channel keeps the CHIH off-state leakage at ff_100C_1v95 under 50 nA
-        _pfet("MP", "dyn", "CLK", "VPWR", 1.0, length=0.18, model=PFET),
+        *(_pfet(name, "dyn", "CLK", "VPWR", width, length=0.18, model=PFET)
+          for name, width in zip(names, precharge)),
     )
 
 
@@ -162,8 +170,8 @@ def _output(drive, strip):
     )
 
 
-def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale, keeper_size, halves=None,
-          fingers=None):
+def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale, keeper_size, precharge,
+          halves=None, fingers=None):
     if release not in RELEASES:
         raise ValueError(f"unknown release {release!r}, expected one of {RELEASES}")
     halves = halves or HALVES[keeper]
@@ -172,7 +180,7 @@ def _cell(name, function, inputs, pulldown, keeper, release, drive, keeper_scale
     # close both strips
     if fingers is None:
         fingers = (2, 2) if keeper == "dk" else (1, 1)
-    devices = (*pulldown, *_footer_and_precharge(halves, fingers),
+    devices = (*pulldown, *_footer_and_precharge(halves, fingers, precharge),
                *_keeper(keeper, keeper_scale, halves, keeper_size), *_output(drive, halves[0].strip))
     return Cell(name, function, inputs, keeper, release, devices, drive, keeper_scale)
 
@@ -190,7 +198,7 @@ def dynamic_or(count, keeper, release, drive=1, keeper_scale=1.0):
     name = f"ilka_dor{count}_{keeper}{WIDE_SUFFIX[keeper_scale]}_{drive}"
     function = "(" + "|".join(inputs) + ")&CLK"
     return _cell(name, function, inputs, tuple(pulldown), keeper, release, drive, keeper_scale,
-                 KEEPER["or8"][keeper])
+                 KEEPER["or8"][keeper], PRECHARGE["or8"])
 
 
 def dynamic_ao21(keeper, release, drive=1):
@@ -206,7 +214,7 @@ def dynamic_ao21(keeper, release, drive=1):
     )
     name = f"ilka_dao21_{keeper}_{drive}"
     return _cell(name, "((A1&A2)|B1)&CLK", inputs, pulldown, keeper, release, drive, 1.0,
-                 KEEPER["ao21"][keeper], fingers=(3, 1))
+                 KEEPER["ao21"][keeper], PRECHARGE["ao21"], fingers=(3, 1))
 
 
 CELLS = {

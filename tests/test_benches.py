@@ -177,6 +177,21 @@ def test_live_paths_of_the_dead_path_case(tmp_path):
     assert printout.figure("delay_ps") == pytest.approx(dict(zip(CELLS, (170, 180, 170))), abs=1.5)
 
 
+@pytest.mark.parametrize("high, late, expected", [(0.35, 0.40, (400, 410, 420)), (0.40, 0.35, (400, 410, 420)),
+                                                  (0.10, 0.12, (150, 160, 140))])
+def test_precharge_takes_the_slowest_of_paths_and_every_input_states(tmp_path, high, late, expected):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_states.spice", pall=high, plate=late)
+    assert printout.figure("precharge_ps") == pytest.approx(dict(zip(CELLS, expected)), abs=1.5)
+    assert printout.figure("delay_ps") == pytest.approx(dict(zip(CELLS, (170, 190, 160))), abs=1.5)
+
+
+@pytest.mark.parametrize("high, late", [(10, 0.35), (0.35, 10)])
+def test_every_input_state_whose_output_stays_high_prints_the_half_cycle(tmp_path, high, late):
+    printout = run_bench(tmp_path, "evaluate", "standin_evaluate_states.spice", pall=high, plate=late)
+    assert printout.figure("precharge_ps") == pytest.approx(dict.fromkeys(CELLS, EVALUATION * 1e12), abs=1.5)
+    assert printout.figure("delay_ps") == pytest.approx(dict(zip(CELLS, (170, 190, 160))), abs=1.5)
+
+
 # margin.sp
 
 def crossing(tau, trip):

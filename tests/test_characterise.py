@@ -163,7 +163,7 @@ def test_clock_arc_is_the_slowest_single_path(tmp_path):
     cell = CELLS["ilka_dor8_ck_1"]
     corner = next(corner for corner in ch.corners() if corner.name == "ff_n40C_1v95")
     i, j = ch.SLEWS.index(0.04), ch.LOADS.index(0.018)
-    states = {"A0": ("A0",), "A7": ("A7",), "A5 and A6": ("A5", "A6")}
+    states = {"A0": ("A0",), "A7": ("A7",), "A4 and A7": ("A4", "A7")}
     runs = [ch.Run(f"r{index}", "evaluate", pin="CLK", state=state, clock_slew=0.04, load=0.018, grid=(i, j))
             for index, state in enumerate(states.values())]
     found = run_extracted(extracted_deck(cell, corner), runs, tmp_path / "arc.spice")
@@ -174,7 +174,7 @@ def test_clock_arc_is_the_slowest_single_path(tmp_path):
     rising = [timing for timing in output.find("timing") if timing.attributes["timing_type"] == "rising_edge"][0]
     table = liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j]
 
-    assert delays["A0"] > delays["A5 and A6"] and delays["A7"] > delays["A5 and A6"]
+    assert delays["A0"] > delays["A4 and A7"] and delays["A7"] > delays["A4 and A7"]
     assert ch.agrees(table, max(delays["A0"], delays["A7"]))
 
 

@@ -41,7 +41,8 @@ def test_ports_and_nets(cell):
 @pytest.mark.parametrize("cell", CELLS.values(), ids=CELLS.keys())
 def test_sizes(cell):
     assert all(device.width >= 0.42 for device in cell.devices)
-    assert cell.device("MP").length >= 0.18
+    precharge = [device for device in cell.devices if device.name.startswith("MP")]
+    assert precharge and all(device.length >= 0.18 for device in precharge)
 
 
 @pytest.mark.parametrize("cell", CELLS.values(), ids=CELLS.keys())

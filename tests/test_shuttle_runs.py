@@ -74,16 +74,10 @@ def change(edges, figure):
     return edges["slowed", figure] - edges["chain", figure]
 
 
-# listed miss: with the two-finger output stage, halving both fingers of stage 8 slows it by
-# 49.5 ps at tt_025C_1v80, where this case asks for more than 50 ps
-@pytest.mark.xfail(strict=True, reason="the half-width pull-up of the two-finger stage 8 slows it by 49.5 ps, not over 50 ps")
 def test_slowed_stage_is_50_to_200_ps_slower(edges):
     assert 50 * PS < change(edges, f"delay{chain.SLOWED}") < 200 * PS
 
 
-# listed miss: the halved pull-up of stage 8 loads X less, so the chain's precharge edge moves
-# by 13.9 ps, more than a quarter of the 49.5 ps by which its evaluation slows
-@pytest.mark.xfail(strict=True, reason="the precharge edge moves 13.9 ps, over a quarter of stage 8's 49.5 ps")
 def test_slowed_stage_hardly_moves_the_falling_edges(edges):
     # the output pfet only pulls X up, so the falling edges hardly move
     assert abs(change(edges, "precharge")) < change(edges, f"delay{chain.SLOWED}") / 4

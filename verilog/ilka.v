@@ -44,33 +44,33 @@ module ilka_dor8_ck_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.1451, 0.2275);
-        (A0 => X) = 0.1312;
-        (A1 => X) = 0.1312;
-        (A2 => X) = 0.1312;
-        (A3 => X) = 0.1312;
-        (A4 => X) = 0.1311;
-        (A5 => X) = 0.1311;
-        (A6 => X) = 0.1311;
-        (A7 => X) = 0.1311;
+        (CLK => X) = (0.1468, 0.1610);
+        (A0 => X) = 0.1317;
+        (A1 => X) = 0.1317;
+        (A2 => X) = 0.1317;
+        (A3 => X) = 0.1317;
+        (A4 => X) = 0.1316;
+        (A5 => X) = 0.1316;
+        (A6 => X) = 0.1316;
+        (A7 => X) = 0.1316;
         $setuphold (posedge CLK, negedge A0, -0.0875, 0.1125);
-        $setup (posedge A0, negedge CLK, 0.2375);
+        $setup (posedge A0, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A1, -0.0875, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.2375);
+        $setup (posedge A1, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A2, -0.0875, 0.1125);
-        $setup (posedge A2, negedge CLK, 0.2375);
+        $setup (posedge A2, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A3, -0.0875, 0.1125);
-        $setup (posedge A3, negedge CLK, 0.2375);
+        $setup (posedge A3, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A4, -0.0875, 0.1125);
-        $setup (posedge A4, negedge CLK, 0.2375);
+        $setup (posedge A4, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A5, -0.0875, 0.1125);
-        $setup (posedge A5, negedge CLK, 0.2375);
+        $setup (posedge A5, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A6, -0.0875, 0.1125);
-        $setup (posedge A6, negedge CLK, 0.2375);
+        $setup (posedge A6, negedge CLK, 0.2594);
         $setuphold (posedge CLK, negedge A7, -0.0875, 0.1125);
-        $setup (posedge A7, negedge CLK, 0.2375);
-        $width (posedge CLK, 0.2446);
-        $width (negedge CLK, 0.1738);
+        $setup (posedge A7, negedge CLK, 0.2594);
+        $width (posedge CLK, 0.2623);
+        $width (negedge CLK, 0.1207);
     endspecify
 endmodule
 `endcelldefine
@@ -117,32 +117,32 @@ module ilka_dor8_dk_1 (
     and clocked (X, any_out, CLK);
 
     specify
-        (CLK => X) = (0.1515, 0.2459);
-        (A0 => X) = 0.1449;
-        (A1 => X) = 0.1449;
-        (A2 => X) = 0.1449;
-        (A3 => X) = 0.1449;
-        (A4 => X) = 0.1503;
-        (A5 => X) = 0.1503;
-        (A6 => X) = 0.1503;
-        (A7 => X) = 0.1503;
+        (CLK => X) = (0.1553, 0.1751);
+        (A0 => X) = 0.1466;
+        (A1 => X) = 0.1466;
+        (A2 => X) = 0.1466;
+        (A3 => X) = 0.1466;
+        (A4 => X) = 0.1522;
+        (A5 => X) = 0.1522;
+        (A6 => X) = 0.1522;
+        (A7 => X) = 0.1522;
         $setuphold (posedge CLK, negedge A0, -0.0688, 0.1125);
-        $setup (posedge A0, negedge CLK, 0.2594);
+        $setup (posedge A0, negedge CLK, 0.2812);
         $setuphold (posedge CLK, negedge A1, -0.0688, 0.1125);
-        $setup (posedge A1, negedge CLK, 0.2594);
+        $setup (posedge A1, negedge CLK, 0.2812);
         $setuphold (posedge CLK, negedge A2, -0.0688, 0.1125);
-        $setup (posedge A2, negedge CLK, 0.2594);
+        $setup (posedge A2, negedge CLK, 0.2812);
         $setuphold (posedge CLK, negedge A3, -0.0688, 0.1125);
-        $setup (posedge A3, negedge CLK, 0.2594);
-        $setuphold (posedge CLK, negedge A4, -0.0688, 0.1125);
-        $setup (posedge A4, negedge CLK, 0.2594);
-        $setuphold (posedge CLK, negedge A5, -0.0688, 0.1125);
-        $setup (posedge A5, negedge CLK, 0.2594);
-        $setuphold (posedge CLK, negedge A6, -0.0688, 0.1125);
-        $setup (posedge A6, negedge CLK, 0.2594);
-        $setuphold (posedge CLK, negedge A7, -0.0688, 0.1125);
-        $setup (posedge A7, negedge CLK, 0.2594);
-        $width (posedge CLK, 0.2623);
+        $setup (posedge A3, negedge CLK, 0.2812);
+        $setuphold (posedge CLK, negedge A4, -0.0875, 0.1125);
+        $setup (posedge A4, negedge CLK, 0.2812);
+        $setuphold (posedge CLK, negedge A5, -0.0875, 0.1125);
+        $setup (posedge A5, negedge CLK, 0.2812);
+        $setuphold (posedge CLK, negedge A6, -0.0875, 0.1125);
+        $setup (posedge A6, negedge CLK, 0.2812);
+        $setuphold (posedge CLK, negedge A7, -0.0875, 0.1125);
+        $setup (posedge A7, negedge CLK, 0.2812);
+        $width (posedge CLK, 0.2800);
         $width (negedge CLK, 0.2623);
     endspecify
 endmodule

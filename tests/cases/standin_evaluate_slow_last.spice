@@ -1,23 +1,24 @@
-* each high input sets the evaluate and precharge delays, 1 ns to the volt of threshold. Evaluate
-* delays grow from A0 to A7 and from B1 to A1 with A2, and precharge delays shrink.
+* each high input sets the evaluate and precharge delays, 1 ns to the volt of threshold, and the
+* slowest of several high inputs sets them, so that every input high ties with the slowest path.
+* Evaluate delays grow from A0 to A7 and from B1 to A1 with A2, and precharge delays shrink.
 .subckt ilka_dor8_ck_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
 xtimers CLK VGND VPWR up down standin_timers
-beva eva VGND V=(0.10*v(A0) + 0.11*v(A1) + 0.12*v(A2) + 0.13*v(A3) + 0.14*v(A4) + 0.15*v(A5) + 0.16*v(A6) + 0.17*v(A7))/v(VPWR)
-bpre pre VGND V=(0.15*v(A0) + 0.14*v(A1) + 0.13*v(A2) + 0.12*v(A3) + 0.11*v(A4) + 0.10*v(A5) + 0.09*v(A6) + 0.08*v(A7))/v(VPWR)
+beva eva VGND V=max(max(max(max(max(max(max(0.10*v(A0), 0.11*v(A1)), 0.12*v(A2)), 0.13*v(A3)), 0.14*v(A4)), 0.15*v(A5)), 0.16*v(A6)), 0.17*v(A7))/v(VPWR)
+bpre pre VGND V=max(max(max(max(max(max(max(0.15*v(A0), 0.14*v(A1)), 0.13*v(A2)), 0.12*v(A3)), 0.11*v(A4)), 0.10*v(A5)), 0.09*v(A6)), 0.08*v(A7))/v(VPWR)
 bx X VGND V=(v(up) > v(eva) && v(down) < v(pre)) ? v(VPWR) : 0
 .ends
 
 .subckt ilka_dor8_dk_1 A0 A1 A2 A3 A4 A5 A6 A7 CLK VGND VNB VPB VPWR X
 xtimers CLK VGND VPWR up down standin_timers
-beva eva VGND V=(0.12*v(A0) + 0.13*v(A1) + 0.14*v(A2) + 0.15*v(A3) + 0.16*v(A4) + 0.17*v(A5) + 0.18*v(A6) + 0.19*v(A7))/v(VPWR)
-bpre pre VGND V=(0.16*v(A0) + 0.15*v(A1) + 0.14*v(A2) + 0.13*v(A3) + 0.12*v(A4) + 0.11*v(A5) + 0.10*v(A6) + 0.09*v(A7))/v(VPWR)
+beva eva VGND V=max(max(max(max(max(max(max(0.12*v(A0), 0.13*v(A1)), 0.14*v(A2)), 0.15*v(A3)), 0.16*v(A4)), 0.17*v(A5)), 0.18*v(A6)), 0.19*v(A7))/v(VPWR)
+bpre pre VGND V=max(max(max(max(max(max(max(0.16*v(A0), 0.15*v(A1)), 0.14*v(A2)), 0.13*v(A3)), 0.12*v(A4)), 0.11*v(A5)), 0.10*v(A6)), 0.09*v(A7))/v(VPWR)
 bx X VGND V=(v(up) > v(eva) && v(down) < v(pre)) ? v(VPWR) : 0
 .ends
 
 .subckt ilka_dao21_dk_1 A1 A2 B1 CLK VGND VNB VPB VPWR X
 xtimers CLK VGND VPWR up down standin_timers
-beva eva VGND V=(0.13*v(B1) + 0.16*v(A1))/v(VPWR)
-bpre pre VGND V=(0.14*v(B1) + 0.11*v(A1))/v(VPWR)
+beva eva VGND V=max(0.13*v(B1), 0.16*v(A1))/v(VPWR)
+bpre pre VGND V=max(0.14*v(B1), 0.11*v(A1))/v(VPWR)
 bx X VGND V=(v(up) > v(eva) && v(down) < v(pre)) ? v(VPWR) : 0
 .ends
 
