@@ -656,7 +656,6 @@ class Results:
         self.corner = corner
         self.points = {}
         self.bisections = {}
-        self.by_load = {}
         self.taken_at = {}
         self.checks = {}
         self.pins = {}
@@ -715,7 +714,6 @@ class Results:
     def _bisected(self, run, value):
         """Keep the greatest value over the loads, and the loads that gave it."""
         key = (run.kind, run.pin, run.state, run.grid)
-        self.by_load.setdefault(key, {})[run.load] = value
         if key not in self.bisections or value > self.bisections[key]:
             self.bisections[key] = value
             self.taken_at[key] = {run.load}
