@@ -126,7 +126,7 @@ A review of the change to a 0.42 um gate pitch, the clock-edge chains and the Li
      - With the plan's groups an 8-input OR needs 244 runs at a corner before spot checks and about 380 with them, 46 s per cell and corner, and ten cells at four corners take about 31 core-minutes, 16 elapsed minutes on two cores against the 12 planned.
      - low
      - The budget is recounted, and the difference comes out of the spare.
-     - The counts and core-seconds of ``build/lib/characterise.txt``, quoted in doc/characterisation.rst from the run on two cores: 523 transients for each 8-input OR at a corner, 576 to 672 for ilka_dao21_dk_1, and 496 core-seconds for the three cells at four corners. Extended to ten cells that is about 14 elapsed minutes on two cores, within the recount.
+     - The counts and core-seconds of ``build/lib/characterise.txt``, quoted in doc/characterisation.rst: 1,063 to 1,831 transients for an 8-input OR at a corner and 1,464 for ilka_dao21_dk_1, since each constraint is taken at two loads, and 2,196 core-seconds for the three cells at four corners. Extended to ten cells that is about 61 elapsed minutes on two cores, past the recount, and it stands on the pending list.
    * - D6
      - With the array's test pin on A1 of an AO21 and A2 tied low, the selected AO21 X can never rise, and the cell reads as a broken address path.
      - low
