@@ -196,7 +196,7 @@ The table gives that list from ``make models`` on the sources of the commit that
      - 1,464, with B1 with A1 high in a second process
      - 198.1, 187.4, 199.9, 193.7
 
-Loading the models takes about 7 s of each process. The 8-input OR cells run 247 delay runs, 13 pin runs, 3 leakage runs, 64 bisections of 8 transients (each constraint and pulse width at two loads) and 144 spot checks of 2 (each follower at every constraint point and both loads). At this rate ten cells at four corners take about 122 core-minutes, 61 elapsed minutes on two cores, nearly four times the 16 minutes that the plan's recount allows, so the budget no longer closes for the whole library. No run on two cores was made for this count.
+Loading the models takes about 7 s of each process. The 8-input OR cells run 247 delay runs, 13 pin runs, 3 leakage runs, 64 bisections of 8 transients (each constraint and pulse width at two loads) and 144 spot checks of 2 (each follower at every constraint point and both loads). At this rate ten cells at four corners take about 122 core-minutes, 61 elapsed minutes on two cores, nearly four times the 16 minutes that the plan's recount allows, so the budget no longer closes for the whole library. With the three drawn cells, ``.ci/run`` on a clean clone of commit dfe68eb under ``taskset -c 0,1`` took 3,538 s, of which characterisation took 1,436 s, pytest 691 s, the shuttle 163 s and ``signoff run`` 1,155 s, while another CI run held the other six cores.
 
 Verilog models
 --------------
