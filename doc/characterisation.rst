@@ -208,4 +208,4 @@ Checks
 
 ``signoff run`` (checks logic, liberty and arcs) simulates the cells again against the Verilog models and the Liberty files: the function at a typical and a slow corner, and each delay and transition table at one grid point within 5% or 2 ps, with capacitance, leakage and energy within a factor of 1.35. It does not simulate setup, hold, window or pulse widths of these cells, because its input sequences keep the inputs monotonic while CLK is high. ``tests/test_characterise.py`` compares one setup and one evaluation time from the bisection with a direct sweep in 2 ps steps on the extracted ilka_dor8_ck_1, the delay measurement with an ideal RC (0.69 RC and the closed form for a ramp), and the energy measurement with a capacitor charged from the supply (C VDD\ :sup:`2`). It also tries each pass level 2 mV either side, an output that stops just short of 80%, and missing, garbled, repeated and error lines in the ngspice output.
 
-``tests/test_constraint_loads.py`` tries every setup, hold, window and pulse-width value of the committed Liberty at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, at 0.5 fF, 5 fF and the ``max_capacitance`` of X. An input's values are tried under each of its side states, and the pulse widths under every single-path state, 1,992 trials in all, each of which must work by the criteria above. It also compares the clock arc of ilka_dao21_dk_1 at 1.5 ns and 2 fF with every single-path state, B1 with A1 high among them, at the four corners.
+``tests/test_constraint_loads.py`` tries every setup, hold, window and pulse-width value of the committed Liberty at tt_025C_1v80 and ss_100C_1v60 on the extracted netlists, at 0.5 fF, 5 fF and the ``max_capacitance`` of X. An input's values are tried under each of its side states, and the pulse widths under every single-path state, 1,992 trials in all, each of which must work by the criteria above. ``tests/test_characterise.py`` compares the clock arc of ilka_dao21_dk_1 at 1.5 ns and 2 fF with every single-path state, B1 with A1 high among them, at the four corners.

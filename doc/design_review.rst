@@ -166,7 +166,7 @@ A review of the skewed output stage, the keepers sized again and the Liberty mod
      - Constraints taken at 2 fF failed at 5 fF and heavier, setup at 0.5 fF, and the AO21 clock arc missed B1 with A1 high.
      - high
      - Bisected at 0.5 and 18 fF (``max_capacitance``), the greater kept, and every single-path state timed.
-     - ``tests/test_constraint_loads.py``
+     - ``tests/test_constraint_loads.py``, ``tests/test_characterise.py``
    * - E6
      - With every OR input still high as CLK fell, precharge took 328.2 ps (ck) and 353.6 ps (dk) at ss_100C_1v60.
      - high

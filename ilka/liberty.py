@@ -396,6 +396,15 @@ def read(path):
     return library
 
 
+def arc(pin, related, timing_type, where):
+    """The one timing group of a pin with this related pin and timing type."""
+    found = [timing for timing in pin.find("timing")
+             if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type]
+    if len(found) != 1:
+        raise LibertyError(f"{where}: {len(found)} {timing_type} timing groups to {related}, expected one")
+    return found[0]
+
+
 def numbers(group, name):
     """The values of a table as rows of floats."""
     found = group.complex.get("values")

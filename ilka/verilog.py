@@ -18,14 +18,6 @@ def _table(group, name, where):
     return liberty.numbers(tables[0], f"{where} {name}")
 
 
-def _timing(pin, related, timing_type, where):
-    found = [timing for timing in pin.find("timing")
-             if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") == timing_type]
-    if len(found) != 1:
-        raise liberty.LibertyError(f"{where}: {len(found)} {timing_type} timing groups to {related}, expected one")
-    return found[0]
-
-
 def figures(library, cell):
     """The specify values of one cell, in ns, from its Liberty group."""
     group = library.one("cell", cell.name)
@@ -34,20 +26,20 @@ def figures(library, cell):
     i, j = DELAY_POINT
     k, m = CONSTRAINT_POINT
     values = {
-        "evaluate": _table(_timing(output, "CLK", "rising_edge", where), "cell_rise", where)[i][j],
-        "precharge": _table(_timing(output, "CLK", "falling_edge", where), "cell_fall", where)[i][j],
+        "evaluate": _table(liberty.arc(output, "CLK", "rising_edge", where), "cell_rise", where)[i][j],
+        "precharge": _table(liberty.arc(output, "CLK", "falling_edge", where), "cell_fall", where)[i][j],
         "late": {},
         "setup": {},
         "hold": {},
         "window": {},
     }
     for pin in cell.inputs:
-        values["late"][pin] = _table(_timing(output, pin, "combinational", where), "cell_rise", where)[i][j]
+        values["late"][pin] = _table(liberty.arc(output, pin, "combinational", where), "cell_rise", where)[i][j]
         constrained = group.one("pin", pin)
         for kind, timing_type in liberty.TIMING_TYPES.items():
-            timing = _timing(constrained, "CLK", timing_type, where)
+            timing = liberty.arc(constrained, "CLK", timing_type, where)
             values[kind][pin] = _table(timing, liberty.CONSTRAINT_EDGES[kind], where)[k][m]
-    clock = _timing(group.one("pin", "CLK"), "CLK", "min_pulse_width", where)
+    clock = liberty.arc(group.one("pin", "CLK"), "CLK", "min_pulse_width", where)
     values["pulse_high"] = _table(clock, "rise_constraint", where)[0][k]
     values["pulse_low"] = _table(clock, "fall_constraint", where)[0][k]
     return values

@@ -170,12 +170,39 @@ def test_clock_arc_is_the_slowest_single_path(tmp_path):
     delays = {name: found[run.id, "delay"] / ch.NS for name, run in zip(states, runs)}
 
     library = liberty.read(ROOT / "lib" / f"ilka__{corner.name}.lib")
-    output = library.one("cell", cell.name).one("pin", "X")
-    rising = [timing for timing in output.find("timing") if timing.attributes["timing_type"] == "rising_edge"][0]
+    rising = liberty.arc(library.one("cell", cell.name).one("pin", "X"), "CLK", "rising_edge", cell.name)
     table = liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j]
 
     assert delays["A0"] > delays["A4 and A7"] and delays["A7"] > delays["A4 and A7"]
     assert ch.agrees(table, max(delays["A0"], delays["A7"]))
+
+
+@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"])
+def test_ao21_clock_arc_covers_b1_with_a1_high(tmp_path, corner_name):
+    """With B1 and A1 high, A1 joins the series node to dyn, and the table must cover that state."""
+    cell = CELLS["ilka_dao21_dk_1"]
+    corner = next(corner for corner in ch.corners() if corner.name == corner_name)
+    i, j = ch.SLEWS.index(1.5), ch.LOADS.index(0.002)
+    states = ch.one_path_states(cell)
+    assert ("A1", "B1") in states
+    runs = [ch.Run(f"r{number}", "evaluate", state=state, clock_slew=1.5, load=0.002, grid=(i, j))
+            for number, state in enumerate(states)]
+    found = run_extracted(extracted_deck(cell, corner), runs, tmp_path / "arc.spice")
+    simulated = {run.state: {"delay": found[run.id, "delay"] / ch.NS, "slew": found[run.id, "slew"] / ch.NS}
+                 for run in runs}
+
+    library = liberty.read(ROOT / "lib" / f"ilka__{corner.name}.lib")
+    rising = liberty.arc(library.one("cell", cell.name).one("pin", "X"), "CLK", "rising_edge", cell.name)
+    table = {"delay": liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j],
+             "slew": liberty.numbers(rising.one("rise_transition"), "rise_transition")[i][j]}
+
+    slowest = ch.worst(list(simulated.values()))
+    with_a1 = simulated["A1", "B1"]
+    assert ch.agrees(table["delay"], slowest["delay"]) and ch.agrees(table["slew"], slowest["slew"]), \
+        f"table {table}, slowest single-path state {slowest}"
+    for figure in ("delay", "slew"):
+        assert with_a1[figure] <= table[figure] or ch.agrees(with_a1[figure], table[figure]), \
+            f"B1 with A1 high {with_a1}, table {table}"
 
 
 # logic of the cell table

@@ -30,17 +30,10 @@ def index(table, number):
     return [float(value) for value in found[0][0].split(",")]
 
 
-def timing(pin, timing_type):
-    found = [group for group in pin.find("timing") if group.attributes.get("timing_type") == timing_type]
-    if len(found) != 1:
-        raise liberty.LibertyError(f"pin {pin.name} has {len(found)} {timing_type} arcs, expected one")
-    return found[0]
-
-
 def allowed_loads(cell_group):
     """Least table load, the proof load and max_capacitance of X, in pF."""
     output = cell_group.one("pin", "X")
-    least = index(timing(output, "rising_edge").one("cell_rise"), 2)[0]
+    least = index(liberty.arc(output, "CLK", "rising_edge", cell_group.name).one("cell_rise"), 2)[0]
     if "max_capacitance" not in output.attributes:
         raise liberty.LibertyError(f"{cell_group.name}: X has no max_capacitance")
     return (least, PROOF_LOAD, float(output.attributes["max_capacitance"]))
@@ -59,14 +52,14 @@ def trials(cell, library):
 
     for pin in cell.inputs:
         for timing_type, (kind, edge) in CONSTRAINT_KINDS.items():
-            table = timing(group.one("pin", pin), timing_type).one(edge)
+            table = liberty.arc(group.one("pin", pin), "CLK", timing_type, cell.name).one(edge)
             rows = liberty.numbers(table, edge)
             for i, clock in enumerate(index(table, 1)):
                 for j, data in enumerate(index(table, 2)):
                     for state in ch.side_states(cell, pin):
                         add(kind, rows[i][j], pin=pin, state=state, clock_slew=clock, input_slew=data)
 
-    pulses = timing(group.one("pin", "CLK"), "min_pulse_width")
+    pulses = liberty.arc(group.one("pin", "CLK"), "CLK", "min_pulse_width", cell.name)
     for edge, kind in PULSE_KINDS.items():
         table = pulses.one(edge)
         row = liberty.numbers(table, edge)[0]
@@ -124,44 +117,6 @@ def test_every_constraint_holds_over_the_allowed_loads(outcomes, name, corner):
         failed += missed
     assert count > 0
     assert not failed, f"{len(failed)} of {count} trials fail:\n" + "\n".join(failed)
-
-
-# the clock arc of the AO21 with B1 high and A1 joining the series node to dyn
-
-@pytest.mark.parametrize("corner_name", ["tt_025C_1v80", "ss_100C_1v60", "ff_n40C_1v95", "ff_100C_1v95"])
-def test_ao21_clock_arc_covers_b1_with_a1_high(tmp_path, corner_name):
-    cell = CELLS["ilka_dao21_dk_1"]
-    corner = next(corner for corner in ch.corners() if corner.name == corner_name)
-    netlist = EXTRACTED / f"{cell.name}.spice"
-    assert netlist.is_file(), f"{netlist} is missing; run signoff extract signoff/ilka.toml"
-    i, j = ch.SLEWS.index(1.5), ch.LOADS.index(0.002)
-    states = ch.one_path_states(cell)
-    assert ("A1", "B1") in states
-    runs = [ch.Run(f"r{number}", "evaluate", state=state, clock_slew=1.5, load=0.002, grid=(i, j))
-            for number, state in enumerate(states)]
-    deck = ch.Deck(cell, corner, netlist, spice.models())
-    text = deck.header()
-    for run in runs:
-        text += ch.run_lines(deck, run, {})
-    path = tmp_path / "arc.spice"
-    path.write_text("\n".join(text + [".endc", ".end", ""]))
-    found = spice.results(spice.run(path), ch.expected(runs))
-    simulated = {run.state: {"delay": found[run.id, "delay"] / ch.NS, "slew": found[run.id, "slew"] / ch.NS}
-                 for run in runs}
-
-    library = liberty.read(ROOT / "lib" / f"ilka__{corner.name}.lib")
-    rising = timing(library.one("cell", cell.name).one("pin", "X"), "rising_edge")
-    table = {"delay": liberty.numbers(rising.one("cell_rise"), "cell_rise")[i][j],
-             "slew": liberty.numbers(rising.one("rise_transition"), "rise_transition")[i][j]}
-
-    slowest = ch.worst(list(simulated.values()))
-    with_a1 = simulated["A1", "B1"]
-    assert ch.agrees(table["delay"], slowest["delay"]) and ch.agrees(table["slew"], slowest["slew"]), \
-        f"table {table}, slowest single-path state {slowest}"
-    assert with_a1["delay"] <= table["delay"] or ch.agrees(with_a1["delay"], table["delay"]), \
-        f"B1 with A1 high {with_a1}, table {table}"
-    assert with_a1["slew"] <= table["slew"] or ch.agrees(with_a1["slew"], table["slew"]), \
-        f"B1 with A1 high {with_a1}, table {table}"
 
 
 # the test's own reading of the Liberty
