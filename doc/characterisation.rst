@@ -93,7 +93,7 @@ Measurements
      - works when X reaches 90% of VDD
    * - precharge time
      - X high after a first evaluation, the inputs falling with CLK, and CLK low for the pulse width
-     - works when, at the next CLK rise, dyn and (in dk cells) clkbd are within 10% of VDD, and X then stays below 10% of VDD through the next evaluation
+     - works when, at the next CLK rise, dyn and (in dk cells) clkbd are within 10% of VDD, and X is below 10% of VDD at the end of the next evaluation. X falls by the precharge arc, which at heavy loads ends after that rise.
    * - pin capacitance
      - the pin rising and falling with X low (inputs with CLK low, CLK with every input low)
      - charge drawn from the driver over the swing
