@@ -50,6 +50,15 @@ def test_missing_arc_fails(tmp_path):
         verilog.figures(liberty.read(changed), CELLS["ilka_dor8_ck_1"])
 
 
+def test_a_repeated_arc_fails(tmp_path):
+    text = TYPICAL.read_text().replace('timing_type : "falling_edge";', 'timing_type : "rising_edge";', 1)
+    changed = tmp_path / "changed.lib"
+    changed.write_text(text)
+    first = liberty.read(changed).find("cell")[0]
+    with pytest.raises(liberty.LibertyError, match="2 rising_edge timing groups to CLK"):
+        liberty.arc(first.one("pin", "X"), "CLK", "rising_edge", first.name)
+
+
 def test_values_that_are_no_numbers_fail(tmp_path):
     changed = tmp_path / "changed.lib"
     changed.write_text(TYPICAL.read_text().replace('values("', 'values("zero, ', 1))
